@@ -2,7 +2,8 @@
 .include cells/core.spice
 
 .subckt channel inp inn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd vss
-xcore inp inn outp outn ib_ota ib_cmfb en vdd vss core
+* the OTA outputs and the feedback side are separate core pins, joined here
+xcore inp inn outp outn outp outn ib_ota ib_cmfb en vdd vss core
 xbias iref en ib_ota ib_cmfb ib_dac vdd vss bias
 xdac inp inn code5 code4 code3 code2 code1 code0 ib_dac vdd vss dac
 xcomparator outp outn clk cal_en cmp vdd vss comparator

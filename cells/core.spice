@@ -1,6 +1,8 @@
 * OTA core: amplifier, CM loop and feedback network
-.subckt core inp inn outp outn ib_ota ib_cmfb en vdd vss
+* outp and outn are the OTA's own outputs; fbp and fbn carry the feedback network and the
+* CM sense. The channel joins each pair, so a loop-break bench can open the loop at the pins.
+.subckt core inp inn outp outn fbp fbn ib_ota ib_cmfb en vdd vss
 xota inp inn outp outn loadgate startup ib_ota en vdd vss ota
-xcmfb outp outn loadgate startup ib_cmfb en vdd vss cmfb
-xfb inp inn outp outn vss fbnet
+xcmfb fbp fbn loadgate startup ib_cmfb en vdd vss cmfb
+xfb inp inn fbp fbn vss fbnet
 .ends core
