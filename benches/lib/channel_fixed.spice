@@ -11,13 +11,14 @@ rref vdd iref 10meg
 vclock_idle clock_idle 0 0
 vcal_en_idle cal_en_idle 0 0
 
-* code 21 cancels the 5 uA source offset
-vcode5 code5 0 0
-vcode4 code4 0 {vdd}
-vcode3 code3 0 0
-vcode2 code2 0 {vdd}
-vcode1 code1 0 0
-vcode0 code0 0 {vdd}
+* DAC code, 21 by default: it cancels the 5 uA source offset
+.param code=21
+vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
 
 * next stage
 cloadp outp 0 1p
