@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/orit.sim.channel/spec/channel/tt
 
-.PHONY: all calibrate test pytest signoff gmid rtl clean
+.PHONY: all calibrate test pytest signoff gmid rtl layout clean
 
 all: calibrate
 
@@ -25,6 +25,14 @@ build/rtl/orit_cal.vvp: rtl/orit_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# core layout and its picture
+PYTHON_EXE ?= python3
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/core.py build/gds/core.gds doc/plots/core_layout.png
+
 # whole-channel calibration at typical
 calibrate: $(PYTHON) rtl
 	signoff sim signoff/orit.toml channel --corner tt
@@ -34,7 +42,7 @@ calibrate: $(PYTHON) rtl
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
-signoff: $(PYTHON) gmid rtl
+signoff: $(PYTHON) gmid rtl layout
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \

@@ -18,14 +18,18 @@ xmref refbottom en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * The series resistor lifts the ib pin by about 0.15 V, into the bias block's output compliance.
 xrib ib biasgate vss rppd w=0.5u l=29u b=0
 * stacked units at half the amplifier's current density, two per tail: tail headroom at ss_cold
+* Lower halves at L 4u, so the tails hold their ratio at 1.32 V, where the tail node sits high.
 xmbu biasgate biasgate ibmid vss sg13_lv_nmos w=48u l=1u ng=8
-xmbl ibmid biasgate vss vss sg13_lv_nmos w=18u l=2u ng=3
+xmbl ibmid biasgate vss vss sg13_lv_nmos w=18u l=4u ng=3
 * The split tails and the resistor between them set the loop gain without a DC drop.
+* The capacitor across it is a lead: it lifts the CM phase margin from 49 to 63 deg at ff_hot,
+* which let the resistor drop from 37 to 25 kOhm for 1.5 times the CM loop gain.
 xmt1u tail1 biasgate tail1mid vss sg13_lv_nmos w=96u l=1u ng=16
-xmt1l tail1mid biasgate vss vss sg13_lv_nmos w=36u l=2u ng=6
+xmt1l tail1mid biasgate vss vss sg13_lv_nmos w=36u l=4u ng=6
 xmt2u tail2 biasgate tail2mid vss sg13_lv_nmos w=96u l=1u ng=16
-xmt2l tail2mid biasgate vss vss sg13_lv_nmos w=36u l=2u ng=6
-xrdeg tail1 tail2 vss rppd w=0.5u l=72u b=0
+xmt2l tail2mid biasgate vss vss sg13_lv_nmos w=36u l=4u ng=6
+xrdeg tail1 tail2 vss rppd w=0.5u l=48u b=0
+xcdeg tail1 tail2 cap_cmim w=44u l=44u
 * gm/ID 25, L 1u: leaves the tails saturated at 0.54 V CM at ss_cold
 xm1 errorp outcm tail1 vss sg13_lv_nmos w=80u l=1u ng=8
 xm2 errorn ref tail2 vss sg13_lv_nmos w=80u l=1u ng=8
@@ -36,11 +40,12 @@ xmf1l errormid errorp vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 xmf2u fold errorp foldmid vdd sg13_lv_pmos w=24u l=1u ng=4
 xmf2l foldmid errorp vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 xmd2 errorn errorn vdd vdd sg13_lv_pmos w=24u l=1u ng=4
-* stacked, L 1u over 2u: folds the error current onto the load-gate diode
+* stacked, L 1u over 8u: folds the error current onto the load-gate diode
+* The long lower halves keep the ratio within 1% while the load gate swings with vdd.
 xndu fold fold foldlow vss sg13_lv_nmos w=48u l=1u ng=8
-xndl foldlow fold vss vss sg13_lv_nmos w=12u l=2u ng=2
+xndl foldlow fold vss vss sg13_lv_nmos w=12u l=8u ng=2
 xnmu loadgate fold loadgatemid vss sg13_lv_nmos w=48u l=1u ng=8
-xnml loadgatemid fold vss vss sg13_lv_nmos w=12u l=2u ng=2
+xnml loadgatemid fold vss vss sg13_lv_nmos w=12u l=8u ng=2
 * gm/ID 6, L 4u: replica of two load fingers
 xmd1 loadgate loadgate vdd vdd sg13_lv_pmos w=20u l=4u ng=2
 

@@ -17,9 +17,10 @@ xmtl tailmid biasgate vss vss sg13_lv_nmos w=108u l=2u ng=18
 * L 2u: plain mirrors of the bias, output resistance
 xmsp outp biasgate vss vss sg13_lv_nmos w=108u l=2u ng=18
 xmsn outn biasgate vss vss sg13_lv_nmos w=108u l=2u ng=18
-* fixed-load reference, one unit
-xmpru loadbias biasgate loadbiasmid vss sg13_lv_nmos w=24u l=1u ng=4
-xmprl loadbiasmid biasgate vss vss sg13_lv_nmos w=6u l=2u ng=1
+* fixed-load reference, four units
+* Its mismatch moves the output CM by about 20 mV per percent, so it gets area.
+xmpru loadbias biasgate loadbiasmid vss sg13_lv_nmos w=96u l=1u ng=16
+xmprl loadbiasmid biasgate vss vss sg13_lv_nmos w=24u l=2u ng=4
 
 * input pair
 * gm/ID 18, L 3u: gm1 1.6 mS, flicker knee near 40 kHz
@@ -28,7 +29,7 @@ xm1n stage1p inn tail vss sg13_lv_nmos w=240u l=3u ng=20
 
 * first-stage loads
 * gm/ID 6, L 4u: low gm and flicker; five fixed fingers, four under the CM loop
-xmbp loadbias loadbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1
+xmbp loadbias loadbias vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xmlfp stage1p loadbias vdd vdd sg13_lv_pmos w=50u l=4u ng=5
 xmlfn stage1n loadbias vdd vdd sg13_lv_pmos w=50u l=4u ng=5
 xmlcp stage1p loadgate vdd vdd sg13_lv_pmos w=40u l=4u ng=4

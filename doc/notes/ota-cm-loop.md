@@ -12,7 +12,8 @@ With every load finger under the CM loop, that node held about 5 pF against 90 �
 controlled fingers on the loop's line cut the node's capacitance. With one controlled finger in
 seven the loop had 58° at tt but no authority at start-up (ota-startup.md); four in nine is the
 compromise. The CMFB's degeneration resistor between split tails then sets the crossover without
-a DC drop: 17 kΩ gave 39° at ff_cold, 37 kΩ gives 50 to 65° at every corner (loop bench).
+a DC drop: 17 kΩ gave 39° at ff_cold and 37 kΩ gave 50 to 65° at every corner (loop bench). A
+capacitor across the resistor later added a lead, which let it drop to 25 kΩ (cmfb-accuracy.md).
 
 ## CMFB pair out of saturation at ss_hot
 
@@ -25,11 +26,9 @@ load-gate diode by stacked NMOS mirrors; the pair keeps 52 mV or more at every c
 
 ## CM accuracy
 
-The loop's DC gain is low, because the degeneration that keeps its phase margin also sets its
-gain: about 20 mV of output CM per µA of load imbalance. Plain L = 2 µm NMOS mirrors changed
-their ratio with vdd by 7 to 15%, which moved the output CM from +60 mV at ss to −169 mV at
-ff_cold (startup bench, cm_error_mv). Every NMOS mirror in the balance (tail, fixed-load
-reference, CMFB tails, fold) is now built from stacked units, an upper device over a narrower
-lower device, whose diode is the same unit. The remaining error is −82 to +11 mV over the
-corners (table in ota-operating-points.md), and 8 to 45 mV over four mismatch samples at ss_hot.
-A 30 kΩ degeneration gave 15 to 25 mV less error but only 45.4° at ff_hot.
+The loop's DC gain is set by the same degeneration that keeps its phase margin, so the output CM
+error is the load imbalance over the loop's transconductance. With 37 kΩ that was about 45 mV per
+µA of imbalance and left the output CM -82 to +11 mV from vdd/2 over the corners. Every NMOS
+mirror in the balance (tail, fixed-load reference, CMFB tails, fold) is built from stacked units,
+an upper device over a narrower lower device, whose diode is the same unit. cmfb-accuracy.md
+describes how the error was brought to -30 to +23 mV and its mismatch sigma to about 11 mV.

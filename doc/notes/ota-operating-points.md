@@ -9,9 +9,10 @@ mirrors of ib_ota. Cc is 5 pF with a 0.4 kΩ rppd nulling resistor per side. Rf 
 rppd units per side, and Cf four 5 pF cap_cmim units per side with the top plate on the input.
 
 The CMFB senses the outputs through two 50 kΩ rppd, compares the sense with a VDD/2 rppd divider
-in an NMOS pair with split tails and a 37 kΩ degeneration resistor, and folds the error current
+in an NMOS pair with split tails and a 25 kΩ degeneration resistor bridged by a 2.9 pF lead capacitor, and folds the error current
 through PMOS and NMOS stacked mirrors onto a PMOS diode that is a replica of two load fingers.
-The numbers below come from the benches ac, loop, noise, startup and hd3, and from two private
+The tables below were made with the first cut's CMFB (37 kΩ, no lead capacitor) and its
+one-unit fixed-load reference. They come from the benches ac, loop, noise, startup and hd3, and from two private
 decks (an operating point, and the headroom check with ±40 µA of differential input), all run
 with signoff sim on the schematic at the five locked corners.
 
