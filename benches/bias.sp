@@ -21,7 +21,7 @@ xmdiodecmfb cmfb_diode cmfb_diode vss vss sg13_lv_nmos w=4u l=2u ng=2
 * DAC at code 21 with its own supply
 vdda vdda 0 {vdd}
 vmdac dac_ib ib_dac 0
-xdac inp inn code5 code4 code3 code2 code1 code0 dac_ib vdda vss dac
+xdac inp inn code5 code4 code3 code2 code1 code0 dac_ib en vss vdda vss dac
 vc5 code5 0 {vdd}
 vc4 code4 0 0
 vc3 code3 0 {vdd}

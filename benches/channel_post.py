@@ -18,6 +18,22 @@ TONE_SETTLE = 2e-6
 SOURCE_OFFSET = 5e-6
 CODE_STEP = 1e-6
 CODES = ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+MIDSCALE = 31.5
+TOP_CODE = 63
+
+
+def expected_code(source_offset, code_step):
+    """Code that the centred search ends on with ideal parts.
+
+    While cal_en is high the DAC holds the output half a step low, and the search keeps the
+    last code whose output is not above zero, so a source exactly on a decision keeps the
+    higher code.
+    """
+    if not (math.isfinite(source_offset) and math.isfinite(code_step)) or code_step <= 0:
+        raise wf.MeasurementError(f"no expected code for offset {source_offset} and step {code_step}")
+    # rounded so that a ratio like 2 * 5e-6 / 1e-6 lands on its decision exactly
+    position = MIDSCALE + 0.5 - round(2 * source_offset / code_step, 9)
+    return min(TOP_CODE, max(0, math.floor(position)))
 
 
 def measure(path, vdd):
@@ -40,7 +56,7 @@ def measure(path, vdd):
     amplitude, _ = wf.tone(time, vout, TONE_FREQUENCY, TONE_START + TONE_SETTLE, TONE_PERIODS)
 
     # 2Rf of offset over Rf a code step leaves the expected code independent of Rf
-    expected = math.floor(31.5 - 2 * SOURCE_OFFSET / CODE_STEP)
+    expected = expected_code(SOURCE_OFFSET, CODE_STEP)
     return {
         "done_us": (done - enabled) * 1e6,
         "residual_mv": abs(residual) * 1e3,

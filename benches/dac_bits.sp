@@ -8,7 +8,7 @@ iref vdd iref dc 10u
 rref vdd iref 10meg
 ven en 0 {vdd}
 
-xdut inp inn code5 code4 code3 code2 code1 code0 ib_dac vdd vss dac
+xdut inp inn code5 code4 code3 code2 code1 code0 ib_dac en vss vdd vss dac
 xbias iref en ib_ota ib_cmfb ib_dac vdd vss bias
 
 * core loads on the bias outputs

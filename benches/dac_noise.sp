@@ -1,4 +1,4 @@
-DAC noise at the code that cancels the mixer offset
+DAC noise at the code that cancels the mixer offset and at the top of the range
 .option gmin=1e-15
 
 * supply and reference
@@ -7,8 +7,10 @@ vss vss 0 0
 iref vdd iref dc 10u ac 1
 rref vdd iref 10meg
 ven en 0 {vdd}
+vcal_en cal_en 0 0
 
-xdut inp inn code5 code4 code3 code2 code1 code0 ib_dac vdd vss dac
+* after done: en high, cal_en low, gate-line filter in circuit
+xdut inp inn code5 code4 code3 code2 code1 code0 ib_dac en cal_en vdd vss dac
 xbias iref en ib_ota ib_cmfb ib_dac vdd vss bias
 
 * core loads on the bias outputs
@@ -49,8 +51,24 @@ alter vc0 dc = 0
 noise v(diff) iref dec 10 1k 10meg
 setplot noise3
 let at_32 = onoise_spectrum[20]
-let at_21 = $at_21
+set at_32 = $&at_32
 let frequency_check = frequency[20]
+set frequency_check = $&frequency_check
+
+* code 63, the end of the range
+alter vc4 dc = $supply
+alter vc3 dc = $supply
+alter vc2 dc = $supply
+alter vc1 dc = $supply
+alter vc0 dc = $supply
+noise v(diff) iref dec 10 1k 10meg
+setplot noise5
+let at_63 = onoise_spectrum[20]
+let at_21 = $at_21
+let at_32 = $at_32
+let frequency_check = $frequency_check
+let end_pa = at_63 * 1e12
+echo "dac_noise_end_pa = $&end_pa"
 
 * the line's share grows as the square of the distance from mid-scale
 let total_pa = at_21 * 1e12

@@ -5,7 +5,7 @@ ORIT channel loop gain, differential and common mode
 xcore inp inn drivep driven outp outn ib_ota ib_cmfb en vdd 0 core
 * the rest of the channel as in cells/channel.spice, at code 21 with its comparator idle
 xbias iref en ib_ota ib_cmfb ib_dac vdd 0 bias
-xdac inp inn code5 code4 code3 code2 code1 code0 ib_dac vdd 0 dac
+xdac inp inn code5 code4 code3 code2 code1 code0 ib_dac en cal_en_idle vdd 0 dac
 xcomparator outp outn clock_idle cal_en_idle cmp vdd 0 comparator
 iref vdd iref 10u
 rref vdd iref 10meg
@@ -18,14 +18,10 @@ vcode2 code2 0 {vdd}
 vcode1 code1 0 0
 vcode0 code0 0 {vdd}
 
-* operating-point guess: the start-up path leaves Newton a second, dead solution to wander to
-.nodeset v(ib_ota)=0.5 v(ib_cmfb)=0.45 v(xcore.xota.ibmid)=0.08 v(xcore.xcmfb.ibmid)=0.05
-+ v(xcore.xota.tail)={vdd/2-0.25} v(xcore.xota.tailmid)=0.08 v(xcore.xota.loadbiasmid)=0.085 v(xcore.xota.loadbias)={vdd-0.66}
-+ v(xcore.xota.stage1p)={vdd-0.5} v(xcore.xota.stage1n)={vdd-0.5} v(xcore.loadgate)={vdd-0.66} v(xcore.xota.startp)=0 v(xcore.xota.startn)=0 v(xcore.startup)=0
-+ v(outp)={vdd/2-0.03} v(outn)={vdd/2-0.03} v(inp)={vdd/2+0.05} v(inn)={vdd/2+0.05}
-+ v(xcore.xcmfb.outcm)={vdd/2-0.03} v(xcore.xcmfb.ref)={vdd/2} v(xcore.xcmfb.tail1)={vdd/2-0.3} v(xcore.xcmfb.tail2)={vdd/2-0.3}
-+ v(xcore.xcmfb.tail1mid)=0.05 v(xcore.xcmfb.tail2mid)=0.05 v(xcore.xcmfb.errorp)={vdd-0.5} v(xcore.xcmfb.errorn)={vdd-0.46} v(xcore.xcmfb.errormid)={vdd-0.05}
-+ v(xcore.xcmfb.fold)=0.38 v(xcore.xcmfb.foldmid)={vdd-0.05} v(xcore.xcmfb.foldlow)=0.08 v(xcore.xcmfb.loadgatemid)=0.085
+* operating point, as in benches/lib/channel_fixed.spice
+.option rshunt=1e14
+.nodeset v(inp)={vdd/2+0.08} v(inn)={vdd/2+0.08} v(outp)={vdd/2} v(outn)={vdd/2}
+
 * wire load estimates, as in the channel
 cwire_inp inp 0 20f
 cwire_inn inn 0 20f

@@ -5,7 +5,7 @@
 * the OTA outputs and the feedback side are separate core pins, joined here
 xcore inp inn outp outn outp outn ib_ota ib_cmfb en vdd vss core
 xbias iref en ib_ota ib_cmfb ib_dac vdd vss bias
-xdac inp inn code5 code4 code3 code2 code1 code0 ib_dac vdd vss dac
+xdac inp inn code5 code4 code3 code2 code1 code0 ib_dac en cal_en vdd vss dac
 xcomparator outp outn clk cal_en cmp vdd vss comparator
 
 * wire load estimates

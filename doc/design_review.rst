@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work against the specification alone, and again later
-by a second reading of the plan. Each finding below is kept with the run that now covers it.
+by a second reading of the plan (findings 1 to 9). The first cut was reviewed by reading its
+netlists and by short single-corner runs (10 to 14). The changes that followed were reviewed
+by reading, against the specification and the revised plan alone, with hand arithmetic and no
+simulation (15 to 18). Each finding below is kept with the run that now covers it.
 Severity is fatal (the channel misses a row outright), serious (a row is at risk or a check
 would mislead) or minor.
 
@@ -86,3 +89,82 @@ would mislead) or minor.
      - Bench ``startup`` runs from power-down, from outputs held at 0 V and from outputs held
        at vdd, and the project's own row ``startup_common_mode`` fails unless the output CM
        ends near vdd/2.
+   * - 10
+     - The output CM stood 51 mV (tt) to 81 mV (ff) below vdd/2 and spread by a sigma of 25 to
+       32 mV under mismatch: eight samples of the startup bench at ff_cold gave up to 137 mV.
+       The CMFB's 37 kOhm degeneration cut its error amplifier to about 24 uS, and the fold
+       mirrors changed their ratio with vdd.
+     - serious
+     - The fold mirrors and the CMFB tails got longer lower halves, the fixed-load reference four
+       units, and a 2.9 pF lead capacitor across a shorter degeneration resistor (25 kOhm) set
+       the CM crossover, for 1.5 times the loop gain at 63 deg or more. The resistor was not
+       removed outright: at a fixed crossover the error is the load imbalance over the loop's
+       transconductance whatever sits between pair and load, and an undegenerated pair with a
+       1:10 fold saturated at ff_hot (doc/notes/cmfb-accuracy.md).
+     - Project rows ``startup_common_mode_mismatch`` (40 samples at ff_cold and ss_hot) and
+       ``startup_mismatch`` (40 samples at ss_hot); ``cm_phase_margin`` at every corner.
+   * - 11
+     - Noise failed at DAC codes the search can reach: at code 56 the noise bench gave
+       6.27 pA/rtHz at ff_hot and 6.22 at ss_hot, because the gate line's noise grows with the
+       code's distance from mid-scale.
+     - serious
+     - An RC low-pass (1 MOhm rppd, 20 pF cap_cmim) on the unit gate line, bypassed while en is
+       low, through start-up and during the search (doc/notes/dac-gate-line-noise.md).
+     - Project row ``noise_end_codes`` (codes 0 and 63, every corner); bench ``dac_bypass`` for
+       the charge that the bypass leaves behind.
+   * - 12
+     - The loop bench broke the loop at a node inside the core, which the extracted core does not
+       have, so the stability rows could not run on the drawn core.
+     - serious
+     - The core has separate pins for the OTA outputs (outp, outn) and the feedback and sense side
+       (fbp, fbn), joined in cells/channel.spice; the loop bench breaks between them.
+     - ``phase_margin`` and ``cm_phase_margin`` at every corner on the extracted core.
+   * - 13
+     - A fixed nodeset sent mismatch samples of the small-signal benches astray ("timestep too
+       small" on samples 5 and 7 at ss_cold).
+     - serious
+     - No nodeset names a node inside the core; the operating point is found from the pins.
+     - Every sampled bench converging on its 40 samples at ss_cold and ss_hot in CI.
+   * - 14
+     - Short benches drew other mismatch than the channel: the comparator pair's threshold
+       difference for seed 1 at tt was -4.16 mV alone and -0.45 mV inside the channel.
+     - serious
+     - Every short bench whose figure feeds the model instantiates the channel first and prints
+       the threshold of an early and a late device.
+     - The mismatch benches (offset, DAC steps, comparator trip point) at ss_cold and ss_hot with
+       40 samples.
+   * - 15
+     - A bypass driven by cal_en alone leaves the DAC's gate line charging through the filter
+       between en and the first trial (2 to 3 us), so early trials see too little DAC current;
+       a bypass driven by en alone never opens.
+     - serious
+     - The bypass is also closed from en until the search begins, by a start switch that cal_en
+       clears, and opens only when cal_en falls.
+     - Bench ``channel`` at every corner and on three samples at ss_cold and ss_hot
+       (``calibration_residual``, ``calibration_time``); bench ``dac_bypass``.
+   * - 16
+     - With the filter in place a start-up bench at mid-scale would not see the DAC settle.
+     - minor
+     - The startup bench runs at code 21, where the DAC gives -10.5 uA, about 105 mV at the output,
+       so a slow gate line shows in the settling time.
+     - ``startup`` row at every corner and ``startup_mismatch``.
+   * - 17
+     - The centring half step must be in the model too: if the comparator's trip point is taken
+       as a source current it already holds the half step, if as an output voltage it does not,
+       and a model that counts it wrongly parts from the transistors on half the samples.
+     - serious
+     - Not built yet: the model takes the trip point as the measured output at the flip and
+       lowers the output by half a step only while cal_en is high.
+     - ``model_agreement`` row, pending with the model.
+   * - 18
+     - An undegenerated error amplifier driving the load gates crosses the CM loop near 15 MHz,
+       with two integrators in the loop, and fails the 45 deg row.
+     - serious
+     - The error amplifier keeps a smaller degeneration with a lead capacitor (finding 10).
+     - ``cm_phase_margin`` at every corner.
+
+The review of the changes also worked these cases through and found them holding: the loop
+break at the split core pins opens the Rf and Cf path and the CM sense once each and keeps the
+Miller capacitors on the OTA side; one extra 0.5 uA unit into inn lowers the output by half a
+step at every corner, because both scale with Rf, and the search then ends half a step nearer
+the trip point; the CPU time of CI stays near 4,600 CPU seconds.

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from benches import channel_post
 from measure import waveform as wf
 
 RF_DIFFERENTIAL = 10e3
@@ -142,3 +143,23 @@ def test_read_wrdata_short_row_fails(tmp_path):
     path.write_text("time v(out) v(done)\n0 0.5 0\n1e-9 0.6\n")
     with pytest.raises(wf.MeasurementError):
         wf.read_wrdata(path, ["v(out)"])
+
+
+@pytest.mark.parametrize(
+    "offset, code",
+    [(5e-6, 22), (-5e-6, 42), (2.5e-6, 27), (0.0, 32), (4.7e-6, 22), (5.3e-6, 21), (15.75e-6, 0), (-15.75e-6, 63)],
+)
+def test_expected_code_of_the_centred_search(offset, code):
+    assert channel_post.expected_code(offset, 1e-6) == code
+
+
+def test_expected_code_stays_in_range():
+    assert channel_post.expected_code(40e-6, 1e-6) == 0
+    assert channel_post.expected_code(-40e-6, 1e-6) == 63
+
+
+def test_expected_code_needs_a_step():
+    with pytest.raises(wf.MeasurementError):
+        channel_post.expected_code(5e-6, 0.0)
+    with pytest.raises(wf.MeasurementError):
+        channel_post.expected_code(float("nan"), 1e-6)

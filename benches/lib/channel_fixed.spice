@@ -24,12 +24,10 @@ vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* operating-point guess
-* The start-up path leaves Newton a second, dead solution to wander to.
-.nodeset v(xdut.ib_ota)=0.5 v(xdut.ib_cmfb)=0.45 v(xdut.xcore.xota.ibmid)=0.08 v(xdut.xcore.xcmfb.ibmid)=0.05
-+ v(xdut.xcore.xota.tail)={vdd/2-0.25} v(xdut.xcore.xota.tailmid)=0.08 v(xdut.xcore.xota.loadbiasmid)=0.085 v(xdut.xcore.xota.loadbias)={vdd-0.66}
-+ v(xdut.xcore.xota.stage1p)={vdd-0.5} v(xdut.xcore.xota.stage1n)={vdd-0.5} v(xdut.xcore.loadgate)={vdd-0.66} v(xdut.xcore.xota.startp)=0 v(xdut.xcore.xota.startn)=0 v(xdut.xcore.startup)=0
-+ v(outp)={vdd/2-0.03} v(outn)={vdd/2-0.03} v(inp)={vdd/2+0.05} v(inn)={vdd/2+0.05}
-+ v(xdut.xcore.xcmfb.outcm)={vdd/2-0.03} v(xdut.xcore.xcmfb.ref)={vdd/2} v(xdut.xcore.xcmfb.tail1)={vdd/2-0.3} v(xdut.xcore.xcmfb.tail2)={vdd/2-0.3}
-+ v(xdut.xcore.xcmfb.tail1mid)=0.05 v(xdut.xcore.xcmfb.tail2mid)=0.05 v(xdut.xcore.xcmfb.errorp)={vdd-0.5} v(xdut.xcore.xcmfb.errorn)={vdd-0.46} v(xdut.xcore.xcmfb.errormid)={vdd-0.05}
-+ v(xdut.xcore.xcmfb.fold)=0.38 v(xdut.xcore.xcmfb.foldmid)={vdd-0.05} v(xdut.xcore.xcmfb.foldlow)=0.08 v(xdut.xcore.xcmfb.loadgatemid)=0.085
+* operating point
+* On some mismatch samples the kit's models drove Newton to NaN on every node: a node held
+* only by off devices leaves the matrix near singular at gmin 1e-15. 100 Tohm from each node
+* to ground keeps it regular and moves no printed figure. The guess names ports only,
+* because the core's inner nodes vanish once it is extracted.
+.option rshunt=1e14
+.nodeset v(inp)={vdd/2+0.08} v(inn)={vdd/2+0.08} v(outp)={vdd/2} v(outn)={vdd/2}
