@@ -9,8 +9,9 @@ xdac inp inn code5 code4 code3 code2 code1 code0 ib_dac en cal_en vdd vss dac
 xcomparator outp outn clk cal_en cmp vdd vss comparator
 
 * wire load estimates
-* The DAC and the mixer reach the virtual grounds from outside the core, and the
-* comparator sits beside the core, so these nets run about 100 um.
+* The core's own wiring comes from its extraction. These stand for the routes between
+* the blocks, which are not drawn: the DAC and the mixer reach the virtual grounds from
+* outside the core, and the comparator sits beside it, so these nets run about 100 um.
 cwire_inp inp vss 20f
 cwire_inn inn vss 20f
 cwire_outp outp vss 15f

@@ -2,7 +2,7 @@
 
 Every output of the bias block is a cascoded mirror whose cascode gate sits one rppd drop away
 from the mirror's gate line, so the mirror devices run about 60 mV above their Vdsat without a
-separate cascode-bias branch. The compliance was checked in the bias bench by sweeping the ib_ota
+separate cascode-bias branch. The compliance was checked in a bias bench, since removed, by sweeping the ib_ota
 node from 0.3 to 0.6 V and the ib_dac node over vdd − 0.62 to vdd − 0.42 V, and taking the worst
 Vds − Vdsat of the mirror and cascode devices.
 
@@ -36,4 +36,5 @@ by less than 0.25%.
 ## Runs
 
 The bias bench at all five corners through signoff sim of a working configuration that lists the
-cells bias and dac.
+cells bias and dac. No row ran that bench, so it was removed; in the channel the bias block is
+judged through the start-up, supply-current and small-signal rows.

@@ -1,8 +1,8 @@
 # Comparator: state-dependent load on the latch outputs
 
 The first comparator drove a NAND SR latch straight from the StrongARM outputs (latn set,
-latp reset). In the decision bench at tt (benches/comparator.sp, private configuration with
-the comparator as its only cell) the +50 mV strobe was right, but the following -1 mV
+latp reset). In a decision bench of the comparator alone at tt (private configuration with
+the comparator as its only cell, since replaced by the trip bench inside the channel) the +50 mV strobe was right, but the following -1 mV
 strobe still gave cmp = 1, and cmp_ok was 0.
 
 The NAND inputs see a gate capacitance that depends on the state the SR latch holds (one

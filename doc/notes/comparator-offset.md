@@ -1,8 +1,8 @@
 # Comparator: offset sigma of the first sizing
 
 The first sizing had the input pair at W 8 um, L 0.5 um and the cross-coupled devices at
-L 0.13 um (NMOS and PMOS, W 2 um). benches/comparator_offset.sp with fixed-seed mismatch at
-tt gave a trip-point sigma of 5.1 mV over the 9 samples run (trip points from -5.4 to
+L 0.13 um (NMOS and PMOS, W 2 um). A trip-point bench of the comparator alone, with fixed-seed
+mismatch at tt, gave a trip-point sigma of 5.1 mV over the 9 samples run (trip points from -5.4 to
 +9.0 mV), above the 4 mV that the offset budget allows.
 
 A separate operating-point run of diode-connected pairs at 10 uA with the kit's mismatch
@@ -15,3 +15,7 @@ roughly 3 here.
 The input pair was doubled to W 16 um, the cross-coupled NMOS went to 4/0.5 um and the
 PMOS to 4/0.35 um. The decision delay rose from 0.61 ns to 0.83 ns at tt, far inside the
 300 ns allowed.
+
+That bench drew other mismatch than the channel, because draws follow the instance order, and it
+has since been replaced by the trip bench, which finds the trip point inside the channel
+(mismatch-benches.md).

@@ -94,8 +94,8 @@ about 0.6 mV, and at code 21, the bench's own case, by a third of that. The cali
 residual row is not at risk from it. The charge injection alone, seen 1 to 3 µs after done,
 is under 0.04 LSB.
 
-The DAC-only benches (dac_dc, dac_bits, dac_noise) solve the settled state after done, so the
-bit currents that dac_bits reports are those after done. During the search the units run
+The DAC-only benches (dac_dc, dac_noise) and the channel's precal bench solve the settled state
+after done, so the DAC steps that precal reports are those after done. During the search the units run
 higher by the settled shift in the table, 0.19% to 0.36% at the slow corners.
 
 ## What failed on the way

@@ -47,7 +47,7 @@ than its width's share, while the long one stays within 1% of half an LSB at eve
 ## Measured
 
 These come from `signoff sim signoff/orit.toml BENCH --corner X` on the schematic, with BENCH
-dac_dc, dac_bits and bias, and from the same command on a working configuration that also lists
+dac_dc and the DAC-alone benches dac_bits and bias, removed since, and from the same command on a working configuration that also lists
 dac_noise.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -58,7 +58,7 @@ dac_noise.
 | worst unit Vds − Vdsat over that range (mV) | 225 | 191 | 120 | 317 | 247 |
 | worst on-switch Vds over that range (mV) | 11 | 87 | 22 | 5 | 4 |
 | centring step at code 32 (µA), cal_en high minus low | −0.507 | −0.504 | −0.505 | −0.510 | −0.514 |
-| LSB (µA), dac_bits | 1.008 | 0.999 | 1.006 | 1.013 | 1.024 |
+| LSB (µA), former dac_bits | 1.008 | 0.999 | 1.006 | 1.013 | 1.024 |
 | noise at code 21 (pA/√Hz), dac_noise | 1.62 | 1.54 | 1.65 | 1.59 | 1.72 |
 | noise at code 63 (pA/√Hz) | 2.06 | 1.91 | 1.95 | 2.20 | 2.24 |
 | units' share (pA/√Hz) | 1.54 | 1.48 | 1.60 | 1.48 | 1.62 |
@@ -68,7 +68,9 @@ The unit margin is worst at the top of the range (vdd/2 + 0.18 V), and the switc
 largest at the bottom (vdd/2 − 0.02 V at ss_cold, where the switch sits close to its
 threshold).
 
-Mismatch, 20 fixed-seed samples of dac_bits (`--samples 20`):
+Mismatch, 20 fixed-seed samples of the former dac_bits bench, which held the DAC and bias alone
+(`--samples 20`). The precal bench now measures the steps and the carry's DNL inside the channel
+(mismatch-benches.md):
 
 | figure | tt | ss_cold | ss_hot |
 | --- | --- | --- | --- |
