@@ -34,8 +34,8 @@ build/gds/core.gds: layout/core.py
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds doc/plots/core_layout.png
 
 # whole-channel calibration at typical
-calibrate: $(PYTHON) rtl
-	signoff sim signoff/orit.toml channel --corner tt
+calibrate: $(PYTHON) rtl layout
+	signoff sim signoff/orit.toml channel --corner tt --samples 0
 	$(PYTHON) scripts/plot_channel.py $(CHANNEL_RUN)/channel.txt build/plots/calibration.png
 	@echo "plot: build/plots/calibration.png"
 

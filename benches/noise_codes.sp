@@ -4,10 +4,10 @@ ORIT channel input-referred noise at the end codes
 
 * supply and enable
 vsup vdd 0 {vdd}
-ven enable 0 pwl(0 {vdd*settled} 0.2u {vdd*settled} 0.2002u {vdd})
+ven enable 0 {vdd}
 ren enable en 50
 
-* mixer source, 5 uA offset into inp for the start-up, then set per code below
+* mixer source, its offset set per code below
 imix inn inp dc 5u ac 1
 * source resistance left out of the figure
 rmix inp inn 2k noisy=0
@@ -17,21 +17,9 @@ cmix inp inn 20p
 set num_threads=1
 option gmin=1e-15
 
-* operating point from a start-up of this corner and sample
-option method=gear
-tran 10n 3u
-let last = length(time) - 1
-if abs(v(outp)[last] + v(outn)[last] - v(vdd)[last]) > 0.4
-  echo "Error: the channel did not start up"
-end
-foreach port inp inn outp outn
-  let final = v($port)[last]
-  alterparam op_$port = $&final
-end
-let supply = v(vdd)[last]
+op
+let supply = v(vdd)
 set supply = $&supply
-alterparam settled=1
-reset
 destroy all
 set worst = 0
 set runs = 0

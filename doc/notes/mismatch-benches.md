@@ -5,13 +5,14 @@ mismatch as the full calibration transient. The kit draws mismatch in instance e
 so every deck that feeds the model instantiates the whole channel (cells/channel.spice) first
 and its sources, buffers and loads after it. Two benches do this, precal and trip, and each
 prints the drawn threshold shift of an early and a late device of the channel. All figures
-below come from the schematic.
+below come from the drawn core's extraction with the other blocks as schematics, unless a
+line says schematic.
 
 ## Benches
 
 | bench | what it measures | figures |
 | --- | --- | --- |
-| precal | DC operating points of the channel (cal_en low, comparator idle) at codes 0, 1, 2, 4, 8, 16, 32, 31 and 63 with the 5 µA source, and at code 32 without it | offset_mv, offset_mag_mv, own_offset_mv, step0_mv to step5_mv, lsb_mv, dnl_mid_lsb, dnl_mid_mag_lsb |
+| precal | a DC sweep of the channel (cal_en low, comparator idle) whose points are codes 0, 1, 2, 4, 8, 16, 32, 31 and 63 with the 5 µA source, and code 32 without it | offset_mv, offset_mag_mv, own_offset_mv, step0_mv to step5_mv, lsb_mv, dnl_mid_lsb, dnl_mid_mag_lsb |
 | trip | a transient with the channel's 1 MHz clock, cal_en and a code step (20 to 21) at every rising edge; a search on the source offset finds the output level at which cmp flips | trip_mv, trip_width_mv, cmp_delay_ns, cmp_overdrive_mv, cmp_active_ua, cmp_after_done_ua |
 | both | the drawn threshold shift ([delvto]) of the bias block's first device and of the comparator input xmin1 | early_dvth_mv, late_dvth_mv |
 
@@ -42,36 +43,46 @@ channel-first order holds across the three decks.
 
 ## Results
 
-`signoff sim signoff/orit.toml precal --corner ss_cold,ss_hot --samples 40 --out build/mismatch/final_s40_precal -j 3`
+`signoff sim signoff/orit.toml precal --corner ss_cold,ss_hot --samples 40 --out build/mismatch/ext_s40_precal2 -j 3`
 and the same for trip, 40 fixed-seed samples each:
 
 | figure | ss_cold | ss_hot | row |
 | --- | --- | --- | --- |
-| offset at code 32, with the source (mV) | 53.8 to 59.9, mean 56.5, σ 1.39 | 53.9 to 60.7, mean 56.9, σ 1.48 | magnitude at most 140 mV, every sample |
-| output at code 32 without the source (mV) | 0.06 to 6.12, mean 2.80, σ 1.38 | −0.18 to 6.48, mean 2.82, σ 1.46 | |
-| LSB (mV) | 5.27 to 5.44 | 5.36 to 5.49 | |
-| DNL at the 31 to 32 carry (LSB) | −0.254 to 0.249, σ 0.112 | −0.184 to 0.169, σ 0.082 | magnitude at most 0.5, every sample |
-| trip point (mV of output) | −6.48 to 4.43, mean −0.40, σ 2.36 | −7.63 to 5.92, mean −0.60, σ 3.29 | σ at most 4 mV |
-| decision time at 1.3 mV or more (ns) | 1.16 to 1.26 | 1.24 to 1.35 | at most 300 ns, every corner, nominal |
-| supply current change after done (µA) | 0.033 to 0.042 | 0.029 to 0.036 | at most 0.1 µA, every corner, nominal |
-| comparator's average current while strobing (µA) | 0.155 to 0.173 | 0.221 to 0.234 | |
+| offset at code 32, with the source (mV) | 52.4 to 60.4, mean 56.4, σ 1.72 | 52.5 to 60.9, mean 56.8, σ 1.80 | magnitude at most 140 mV, every sample |
+| output at code 32 without the source (mV) | −1.31 to 6.70, mean 2.71, σ 1.73 | −1.45 to 6.71, mean 2.76, σ 1.76 | |
+| LSB (mV) | 5.29 to 5.44 | 5.38 to 5.50 | |
+| DNL at the 31 to 32 carry (LSB) | −0.173 to 0.188, σ 0.090 | −0.121 to 0.140, σ 0.064 | magnitude at most 0.5, every sample |
+| trip point (mV of output) | −4.30 to 5.10, mean 0.28, σ 2.30 | −5.89 to 6.12, mean 0.21, σ 3.12 | σ at most 4 mV |
+| decision time at 1.3 mV or more (ns) | 1.16 to 1.26 | 1.23 to 1.35 | at most 300 ns, every corner, nominal |
+| supply current change after done (µA) | 0.032 to 0.043 | 0.028 to 0.036 | at most 0.1 µA, every corner, nominal |
+| comparator's average current while strobing (µA) | 0.155 to 0.168 | 0.217 to 0.233 | |
 
-At the five corners without mismatch (`signoff sim signoff/orit.toml trip precal --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`) the decision time is 0.56 ns (ff_cold) to 1.33 ns
-(ss_hot), the change after done 0.015 to 0.040 µA, and the offset at code 32 46.5 to 56.7 mV.
+On the core's schematic the same runs gave a trip-point σ of 2.36 mV (ss_cold) and 3.29 mV
+(ss_hot), a carry DNL within ±0.254 LSB and offsets of 53.8 to 60.7 mV. The extraction changes
+the core's device count, so every later device draws another sample, and the two sets are two
+draws of the same spread rather than the same samples.
+
+At the five corners without mismatch, on the schematic (`signoff sim signoff/orit.toml trip
+precal --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`), the decision time is 0.56 ns
+(ff_cold) to 1.33 ns (ss_hot), the change after done 0.015 to 0.040 µA, and the offset at code 32
+46.5 to 56.7 mV. The crossings (crossings.md) stay within the same rows.
 
 The 140 mV limit on the offset is the DAC's span of 157 mV less three comparator σ (12 mV) and a
 slow-corner step (5.6 mV), so that the search never runs out of code. A comparator that kept
 strobing after done would add its strobing current, 0.15 µA or more, to the change after done.
 
 The full calibration transient on three samples, `signoff sim` of the channel bench with
-`--samples 3` at ss_cold and ss_hot, ended on code 22 in five runs and code 23 in one, with done
-at 8.500 µs after enable in every run and residuals of −0.73, 2.54 and 1.80 mV at ss_cold and
-−1.20, 7.94 and 1.09 mV at ss_hot (sample 2 at ss_hot on code 23, its trip point 4.4 mV at
-ss_cold). The rows calibration_time_samples and calibration_residual_samples hold these runs.
+`--samples 3` at ss_cold and ss_hot on the core's schematic, ended on code 22 in five runs and
+code 23 in one, with done at 8.500 µs after enable in every run and residuals of −0.73, 2.54 and
+1.80 mV at ss_cold and −1.20, 7.94 and 1.09 mV at ss_hot (sample 2 at ss_hot on code 23, its trip
+point 4.4 mV at ss_cold). The rows calibration_time_samples and calibration_residual_samples
+hold these runs.
 
-Every bench runs in under 10 s of CPU a sample: precal 3 to 6 s and trip 8.5 to 8.7 s of ngspice
-time at ss_cold and ss_hot.
+CPU time is over the 10 s a sample that these benches aim at once the core is extracted. On the
+schematic precal took 3 to 6 s and trip 8.5 to 8.7 s of ngspice time a sample at ss_cold and
+ss_hot. With the extracted core, on a machine shared with other runs, precal took 23 s and trip
+37 s; the schematic trip took 10.4 s in the same conditions, so the extraction costs about 3.5
+times. ac, loop and noise slow down alike.
 
 ## What failed
 
@@ -91,8 +102,14 @@ loop, noise and hd3 print the same figures. startup prints the same cm_error_mv,
 settle_us moves by 2 ns at most (0.59903 to 0.60099 µs at ff_cold), because that figure is the
 last time step outside the 10 mV band and the steps, up to 5 ns, follow the operating point's
 last digits. A 1 TΩ shunt moved the loop and noise figures in the fifth digit, 100 TΩ in none.
-On the schematic, ac, loop, noise, hd3 and startup converged on all 40 samples at ss_cold and at
-ss_hot (`signoff sim signoff/orit.toml BENCH --corner ss_cold,ss_hot --samples 40 -j 3`).
+Every sampled bench converged on all 40 samples at ss_cold and at ss_hot
+(`signoff sim signoff/orit.toml BENCH --corner ss_cold,ss_hot --samples 40 -j 3`): ac, loop,
+noise, hd3, precal and trip with the extracted core, and ac, loop, noise, startup, precal and
+trip on the core's schematic as well.
+
+Each point of precal needs gmin stepping, on the extracted core about 2 s. A DC sweep over the
+points does not carry the solution from one to the next in this circuit either, but it gives the
+same figures as separate operating points in a little less time, so precal is one sweep.
 
 **A second operating point with cal_en high.** precal first also measured the DAC's centring
 step at code 32 with cal_en high. That operating point failed at ss_cold without mismatch even
