@@ -18,4 +18,4 @@ PMOS to 4/0.35 um. The decision delay rose from 0.61 ns to 0.83 ns at tt, far in
 
 That bench drew other mismatch than the channel, because draws follow the instance order, and it
 has since been replaced by the trip bench, which finds the trip point inside the channel
-(mismatch-benches.md).
+(the note Mismatch benches).

@@ -70,7 +70,7 @@ threshold).
 
 Mismatch, 20 fixed-seed samples of the former dac_bits bench, which held the DAC and bias alone
 (`--samples 20`). The precal bench now measures the steps and the carry's DNL inside the channel
-(mismatch-benches.md):
+(the note Mismatch benches):
 
 | figure | tt | ss_cold | ss_hot |
 | --- | --- | --- | --- |

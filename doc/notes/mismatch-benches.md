@@ -38,8 +38,8 @@ benches print [delvto], the drawn shift itself. A later bench can compare these 
 the same print from the full calibration transient.
 
 A scratch copy of the channel bench with that print added gave the same shifts as precal and
-trip for seeds 1 to 3 (27.345, −5.967, −19.342 mV early; 1.544, 1.964, −0.749 mV late), so the
-channel-first order holds across the three decks.
+trip for seeds 1 to 3 (4.626, 26.820, 9.760 mV early; 0.762, 1.906, −0.918 mV late with the
+extracted core), so the channel-first order holds across the three decks.
 
 ## Results
 
@@ -65,18 +65,19 @@ draws of the same spread rather than the same samples.
 At the five corners without mismatch, on the schematic (`signoff sim signoff/orit.toml trip
 precal --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`), the decision time is 0.56 ns
 (ff_cold) to 1.33 ns (ss_hot), the change after done 0.015 to 0.040 µA, and the offset at code 32
-46.5 to 56.7 mV. The crossings (crossings.md) stay within the same rows.
+46.5 to 56.7 mV. The crossings, in the note Crossings, stay within the same rows.
 
 The 140 mV limit on the offset is the DAC's span of 157 mV less three comparator σ (12 mV) and a
 slow-corner step (5.6 mV), so that the search never runs out of code. A comparator that kept
 strobing after done would add its strobing current, 0.15 µA or more, to the change after done.
 
 The full calibration transient on three samples, `signoff sim` of the channel bench with
-`--samples 3` at ss_cold and ss_hot on the core's schematic, ended on code 22 in five runs and
-code 23 in one, with done at 8.500 µs after enable in every run and residuals of −0.73, 2.54 and
-1.80 mV at ss_cold and −1.20, 7.94 and 1.09 mV at ss_hot (sample 2 at ss_hot on code 23, its trip
-point 4.4 mV at ss_cold). The rows calibration_time_samples and calibration_residual_samples
-hold these runs.
+`--samples 3` at ss_cold and ss_hot, reached done 8.500 µs after enable in every run. The final
+codes were 22, 22 and 21 at ss_cold with residuals of 0.59, 1.38 and −1.53 mV, and 23, 22 and 21
+at ss_hot with 5.48, 1.31 and −2.03 mV; the trip bench put those samples' trip points at 2.84,
+0.77 and −1.45 mV (ss_cold) and 3.93, 0.24 and −2.37 mV (ss_hot). On the core's schematic the
+same command gave residuals of −0.73 to 7.94 mV. The rows calibration_time_samples and
+calibration_residual_samples hold these runs.
 
 CPU time is over the 10 s a sample that these benches aim at once the core is extracted. On the
 schematic precal took 3 to 6 s and trip 8.5 to 8.7 s of ngspice time a sample at ss_cold and
@@ -125,7 +126,7 @@ points did not move, and every change after done is now 0.029 to 0.042 µA.
 **Benches that drew other mismatch.** The review of the first cut (design review, findings 13
 and 14) found that the comparator's standalone offset bench gave a pair threshold difference of
 −4.16 mV for seed 1 at tt where the channel gives −0.45 mV, because its devices came first in the
-deck. It is replaced by the trip bench. The standalone benches of the
-comparator (decision time, idle current), the DAC bits, the bias block and a behavioural
-calibration loop were run by no row and are removed; their figures now come from precal and trip,
-or, for the bias block, only from the channel's start-up, supply and small-signal rows.
+deck. It is replaced by the trip bench. The standalone benches of the comparator (decision time,
+idle current), the DAC bits, the bias block and a behavioural calibration loop were run by no row
+and are removed. Their figures now come from precal and trip, or, for the bias block, only from
+the channel's start-up, supply and small-signal rows.
