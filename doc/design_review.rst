@@ -70,14 +70,15 @@ would mislead) or minor.
        gives every channel device another draw than the short benches.
      - serious
      - Every deck instantiates the channel first and its drivers after it.
-     - Bench ``channel`` keeps that order now; the threshold check of an early and a late
-       device belongs to the agreement bench, which is not built yet (signoff/pending).
+     - Bench ``channel`` keeps that order; ``precal`` and ``trip`` print the drawn threshold
+       shift of an early and a late device (early_dvth_mv, late_dvth_mv) for the agreement
+       bench to compare, which is not built yet (signoff/pending).
    * - 8
      - DAC DNL at the mid-scale carry is under 0.5 LSB only at 2.1 sigma with 3% units.
      - minor
      - Unit sigma of 1.5% or less by sizing.
-     - Bench ``dac_bits`` (bit currents and the mid-scale DNL); the model's yield run will
-       take the bit currents, and is not built yet.
+     - Bench ``precal`` (each bit's output step inside the channel) and the project row
+       ``dac_carry_dnl`` over 40 samples at ss_cold and ss_hot.
    * - 9
      - The output common mode has a second stable state at ground: outputs at 0 V put the
        inputs near 90 mV, the input pair is off, the CMFB turns the loads off and nothing pulls
@@ -123,7 +124,8 @@ would mislead) or minor.
      - A fixed nodeset sent mismatch samples of the small-signal benches astray ("timestep too
        small" on samples 5 and 7 at ss_cold).
      - serious
-     - No nodeset names a node inside the core; the operating point is found from the pins.
+     - ``.option rshunt=1e14`` keeps the matrix regular on every sample, and the nodeset names
+       the core's pins only.
      - Every sampled bench converging on its 40 samples at ss_cold and ss_hot in CI.
    * - 14
      - Short benches drew other mismatch than the channel: the comparator pair's threshold

@@ -105,8 +105,8 @@ last time step outside the 10 mV band and the steps, up to 5 ns, follow the oper
 last digits. A 1 TΩ shunt moved the loop and noise figures in the fifth digit, 100 TΩ in none.
 Every sampled bench converged on all 40 samples at ss_cold and at ss_hot
 (`signoff sim signoff/orit.toml BENCH --corner ss_cold,ss_hot --samples 40 -j 3`): ac, loop,
-noise, hd3, precal and trip with the extracted core, and ac, loop, noise, startup, precal and
-trip on the core's schematic as well.
+noise, hd3, startup, precal and trip with the extracted core, and ac, loop, noise, startup,
+precal and trip on the core's schematic as well.
 
 Each point of precal needs gmin stepping, on the extracted core about 2 s. A DC sweep over the
 points does not carry the solution from one to the next in this circuit either, but it gives the
