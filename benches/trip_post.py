@@ -1,7 +1,5 @@
 """Figures of the comparator trip bench: trip point, decision time, current after the search."""
 
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -69,18 +67,5 @@ def measure(path, vdd):
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(vdd):
-        sys.exit("SIGNOFF_VDD is not set")
-    try:
-        figures = measure(folder / "trip.txt", vdd)
-    except wf.MeasurementError as error:
-        sys.exit(f"trip: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    wf.post("trip", measure)

@@ -1,6 +1,8 @@
 """Waveform measurements for the ORIT benches."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -120,3 +122,17 @@ def worst(values, key=abs):
     if not values or not all(math.isfinite(value) for value in values):
         raise MeasurementError("no finite values to choose from")
     return max(values, key=key)
+
+
+def post(bench, measure):
+    """Run a bench's measure on its record in $SIGNOFF_DIR and print its figures for signoff."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        sys.exit("SIGNOFF_VDD is not set")
+    try:
+        figures = measure(folder / f"{bench}.txt", vdd)
+    except MeasurementError as error:
+        sys.exit(f"{bench}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
