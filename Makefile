@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/orit.sim.channel/spec/channel/tt
 
-.PHONY: all calibrate test pytest signoff gmid rtl layout clean
+.PHONY: all calibrate test pytest signoff gmid rtl layout yield clean
 
 all: calibrate
 
@@ -39,12 +39,24 @@ calibrate: $(PYTHON) rtl layout
 	$(PYTHON) scripts/plot_channel.py $(CHANNEL_RUN)/channel.txt build/plots/calibration.png
 	@echo "plot: build/plots/calibration.png"
 
+# calibration yield over 10,000 modelled channels a corner, drawn like 40 samples of cal_yield
+YIELD_RUN := build/yield
+yield: $(PYTHON) rtl layout
+	signoff sim signoff/orit.toml cal_yield --corner ss_cold,ss_hot --samples 40 --out $(YIELD_RUN)
+	$(PYTHON) -m model.calibration_yield $(YIELD_RUN)/spec/cal_yield --corners ss_cold ss_hot --count 10000 --out $(YIELD_RUN) | tee $(YIELD_RUN)/yield.txt
+	$(PYTHON) scripts/plot_residuals.py $(YIELD_RUN) build/plots/residuals.png
+
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
+# signoff splits its jobs evenly among the planted faults, which run after the rows, so the
+# model's fault (80 cal_yield samples) would get a third of them. Three jobs a core keep
+# every core busy through both phases; each ngspice run has one thread.
+SIGNOFF_JOBS ?= $(shell echo $$((3 * $$(nproc))))
+
 signoff: $(PYTHON) gmid rtl layout
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \

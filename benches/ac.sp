@@ -17,6 +17,9 @@ set num_threads=1
 option gmin=1e-15
 ac dec 50 10k 100meg
 let zt = db(v(outp)-v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt zt
 meas ac zt_100k find zt at=100k
 let zt_ref = zt_100k - 3
 meas ac f3db when zt=zt_ref fall=1

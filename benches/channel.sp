@@ -1,37 +1,9 @@
 ORIT channel: calibration after enable, then a 100 kHz tone
 
-* channel first, drivers after it, so each device keeps its mismatch draw
-.include cells/channel.spice
-xdut inp inn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
-
-* supplies, drivers on a bench supply of their own
-vdd vdd 0 {vdd}
-vdigital vdigital 0 {vdd}
-
-* reference current
-iref vdd iref 10u
-rref vdd iref 10meg
+.include benches/lib/channel_run.spice
 
 * mixer: 5 uA offset, 10 uA tone from 14 us
 imixer inn inp dc 5u sin(5u 10u 100k 14u)
-rmixer inp inn 2k
-cmixer inp inn 20p
-
-* clock, enable and reset through 50 Ohm
-vclock clock_source 0 pulse(0 {vdd} 0.5u 200p 200p 0.4998u 1u)
-rclock clock_source clk 50
-venable enable_source 0 pulse(0 {vdd} 1u 200p 200p 1 2)
-renable enable_source en 50
-* A reset pulse, not a low start, so the asynchronous clear sees an edge
-vreset reset_source 0 pwl(0 {vdd} 50n {vdd} 50.2n 0 150n 0 150.2n {vdd})
-rreset reset_source rst_n 50
-
-* next stage
-cloadp outp 0 1p
-cloadn outn 0 1p
-
-.include benches/lib/drivers.spice
-xdrivers clk en rst_n cmp code5 code4 code3 code2 code1 code0 cal_en done vdigital 0 drivers
 
 .option method=gear reltol=1e-4
 .control
@@ -41,5 +13,11 @@ set wr_vecnames
 save v(outp) v(outn) v(en) v(done) v(cal_en) v(cmp) i(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 2n 36u
 wrdata channel.txt v(outp) v(outn) v(en) v(done) v(cal_en) v(cmp) i(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+* early and late device of the channel, as in benches/precal.sp
+let early = @n.xdut.xbias.xmeninvn.nsg13_lv_nmos[delvto] * 1e3
+let late = @n.xdut.xcomparator.xmin1.nsg13_lv_nmos[delvto] * 1e3
+echo "early_dvth_mv = $&early"
+echo "late_dvth_mv = $&late"
 .endc
 .end

@@ -35,7 +35,8 @@ def expected_code(source_offset, code_step):
     return min(TOP_CODE, max(0, math.floor(position)))
 
 
-def measure(path, vdd):
+def calibration(path, vdd, window_end=None):
+    """Calibration time, residual, supply current and final code of a channel record."""
     names = ["v(outp)", "v(outn)", "v(en)", "v(done)", "i(vdd)"] + CODES
     data = wf.read_wrdata(path, names)
     time = data["time"]
@@ -45,26 +46,32 @@ def measure(path, vdd):
     enabled = wf.crossing(time, data["v(en)"], half, rising=True)
     done = wf.crossing(time, data["v(done)"], half, rising=True, after=enabled)
     window_start = done + 1e-6
-    window_stop = min(done + 3e-6, TONE_START)
+    window_stop = min(done + 3e-6, time[-1] if window_end is None else window_end)
     if window_stop - window_start < 0.5e-6:
         raise wf.MeasurementError(f"calibration ended at {done * 1e6:.2f} us, too late for the residual window")
 
     residual = wf.mean(time, vout, window_start, window_stop)
     supply = -wf.mean(time, data["i(vdd)"], window_start, window_stop)
     levels = [float(wf.resample(time, data[name], done + 0.5e-6, done + 0.6e-6, 2)[1][0]) for name in CODES]
-    amplitude, _ = wf.tone(time, vout, TONE_FREQUENCY, TONE_START + TONE_SETTLE, TONE_PERIODS)
 
     # 2Rf of offset over Rf a code step leaves the expected code independent of Rf
     expected = expected_code(SOURCE_OFFSET, CODE_STEP)
-    return {
+    figures = {
         "done_us": (done - enabled) * 1e6,
         "residual_mv": abs(residual) * 1e3,
         "residual_signed_mv": residual * 1e3,
-        "zt_db": wf.transimpedance_db(amplitude, TONE_AMPLITUDE),
         "idd_ma": supply * 1e3,
         "final_code": wf.decode(levels, half),
         "expected_code": expected,
     }
+    return figures, time, vout
+
+
+def measure(path, vdd):
+    figures, time, vout = calibration(path, vdd, window_end=TONE_START)
+    amplitude, _ = wf.tone(time, vout, TONE_FREQUENCY, TONE_START + TONE_SETTLE, TONE_PERIODS)
+    figures["zt_db"] = wf.transimpedance_db(amplitude, TONE_AMPLITUDE)
+    return figures
 
 
 if __name__ == "__main__":

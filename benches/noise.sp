@@ -65,4 +65,12 @@ if $filter_ratio < 0.6
 else
   echo "the DAC gate-line filter is not in circuit"
 end
+
+* spectrum for the datasheet
+destroy all
+noise v(outp,outn) imix dec 10 1k 100meg
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
 .endc

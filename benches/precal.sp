@@ -17,18 +17,18 @@ vcal_en_idle cal_en_idle 0 0
 
 * code and source at each point of a DC sweep of vpoint
 * Points 0 to 8 are codes 0 1 2 4 8 16 32 31 63 with the 5 uA source, and point 9 is code 32
-* without it. One sweep lets each point start from the last one's solution.
+* without it. One sweep lets each point start from the last one's solution, and bits that
+* move linearly between points let Newton follow them.
 vpoint point 0 0
-bcode code 0 v = pwl(v(point), 0,0, 1,1, 2,2, 3,4, 4,8, 5,16, 6,32, 7,31, 8,63, 9,32)
-bcode5 code5 0 v = {vdd} * (floor(v(code) / 32 + 0.01) - 2 * floor(v(code) / 64 + 0.01))
-bcode4 code4 0 v = {vdd} * (floor(v(code) / 16 + 0.01) - 2 * floor(v(code) / 32 + 0.01))
-bcode3 code3 0 v = {vdd} * (floor(v(code) / 8 + 0.01) - 2 * floor(v(code) / 16 + 0.01))
-bcode2 code2 0 v = {vdd} * (floor(v(code) / 4 + 0.01) - 2 * floor(v(code) / 8 + 0.01))
-bcode1 code1 0 v = {vdd} * (floor(v(code) / 2 + 0.01) - 2 * floor(v(code) / 4 + 0.01))
-bcode0 code0 0 v = {vdd} * (floor(v(code) + 0.01) - 2 * floor(v(code) / 2 + 0.01))
+bcode5 code5 0 v = {vdd} * pwl(v(point), 0,0, 5,0, 6,1, 7,0, 8,1, 9,1)
+bcode4 code4 0 v = {vdd} * pwl(v(point), 0,0, 4,0, 5,1, 6,0, 7,1, 8,1, 9,0)
+bcode3 code3 0 v = {vdd} * pwl(v(point), 0,0, 3,0, 4,1, 5,0, 6,0, 7,1, 8,1, 9,0)
+bcode2 code2 0 v = {vdd} * pwl(v(point), 0,0, 2,0, 3,1, 4,0, 6,0, 7,1, 8,1, 9,0)
+bcode1 code1 0 v = {vdd} * pwl(v(point), 0,0, 1,0, 2,1, 3,0, 6,0, 7,1, 8,1, 9,0)
+bcode0 code0 0 v = {vdd} * pwl(v(point), 0,0, 1,1, 2,0, 6,0, 7,1, 8,1, 9,0)
 
 * mixer source, 5 uA offset into inp
-bmix inn inp i = v(point) < 8.5 ? 5u : 0
+bmix inn inp i = pwl(v(point), 0,5u, 8,5u, 9,0)
 rmix inp inn 2k
 cmix inp inn 20p
 
@@ -80,4 +80,16 @@ let dnl_magnitude = abs(dnl)
 echo "lsb_mv = $&lsb"
 echo "dnl_mid_lsb = $&dnl"
 echo "dnl_mid_mag_lsb = $&dnl_magnitude"
+
+* output noise at the strobes, for the model
+* From .noise at code 32 with the source, 1 kHz to 100 MHz, which takes in the flicker noise
+* that moves within one search and everything the comparator's input can follow. cal_en stays
+* low: with it high, Newton found no operating point on 16 of 80 mismatch samples. At code 32
+* the DAC's gate line adds almost nothing either way (0.0851 mV both ways at ss_cold).
+alter vpoint dc = 6
+alter vpoint ac = 1
+noise v(outp,outn) vpoint dec 10 1k 100meg
+setplot noise2
+let output_noise = onoise_total * 1e3
+echo "output_noise_mv = $&output_noise"
 .endc

@@ -63,22 +63,23 @@ would mislead) or minor.
      - serious
      - The model takes the closed-loop step response and the comparator's trip point measured
        with the channel's own clock and strobe timing; the agreement bench prints both codes.
-     - ``model_agreement`` row; the model and its bench are not built yet and stand in
-       signoff/pending.
+     - ``model_agreement`` row (bench ``agreement``, 3 samples at ss_cold and ss_hot), which
+       prints model_code and transistor_code beside delta_mv; the model's step response and
+       trip point come from benches/step.sp and benches/trip.sp of the same sample.
    * - 7
      - Mismatch draws follow instance order, so a transient that expands the drivers first
        gives every channel device another draw than the short benches.
      - serious
      - Every deck instantiates the channel first and its drivers after it.
-     - Bench ``channel`` keeps that order; ``precal`` and ``trip`` print the drawn threshold
-       shift of an early and a late device (early_dvth_mv, late_dvth_mv) for the agreement
-       bench to compare, which is not built yet (signoff/pending).
+     - Bench ``agreement`` compares the drawn threshold shift of an early and a late device
+       (the bias block's first device, the comparator input xmin1) in precal, step, trip and
+       the full calibration transient, and fails the run when any differs.
    * - 8
      - DAC DNL at the mid-scale carry is under 0.5 LSB only at 2.1 sigma with 3% units.
      - minor
      - Unit sigma of 1.5% or less by sizing.
-     - Bench ``precal`` (each bit's output step inside the channel) and the project row
-       ``dac_carry_dnl`` over 40 samples at ss_cold and ss_hot.
+     - Each bit's output step inside the channel (benches/precal.sp, run by ``cal_yield``)
+       and the project row ``dac_carry_dnl`` over 40 samples at ss_cold and ss_hot.
    * - 9
      - The output common mode has a second stable state at ground: outputs at 0 V put the
        inputs near 90 mV, the input pair is off, the CMFB turns the loads off and nothing pulls
@@ -133,8 +134,8 @@ would mislead) or minor.
      - serious
      - Every short bench whose figure feeds the model instantiates the channel first and prints
        the threshold of an early and a late device.
-     - The mismatch benches (offset, DAC steps, comparator trip point) at ss_cold and ss_hot with
-       40 samples.
+     - ``cal_yield`` at ss_cold and ss_hot with 40 samples runs precal, step and trip with the
+       channel first in each, and fails a sample whose three decks print different shifts.
    * - 15
      - A bypass driven by cal_en alone leaves the DAC's gate line charging through the filter
        between en and the first trial (2 to 3 us), so early trials see too little DAC current;
@@ -155,9 +156,10 @@ would mislead) or minor.
        as a source current it already holds the half step, if as an output voltage it does not,
        and a model that counts it wrongly parts from the transistors on half the samples.
      - serious
-     - Not built yet: the model takes the trip point as the measured output at the flip and
-       lowers the output by half a step only while cal_en is high.
-     - ``model_agreement`` row, pending with the model.
+     - The model takes the trip point as the measured output at the flip, and the search's
+       level at code 32 from the step bench with cal_en high, so the half step is counted once;
+       cal_yield prints the shift as search_shift_mv.
+     - ``model_agreement`` row (bench ``agreement``).
    * - 18
      - An undegenerated error amplifier driving the load gates crosses the CM loop near 15 MHz,
        with two integrators in the loop, and fails the 45 deg row.

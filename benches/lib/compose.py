@@ -1,0 +1,107 @@
+"""Decks for the command benches, put together as signoff puts together a deck bench.
+
+signoff's header (corner libraries, seed, temperature, vdd) comes first, then its netlist of
+the listed cells and the kit's standard cells, then the deck with its includes expanded and
+its own copies of those cells dropped. The channel is the deck's first instance, so every
+device draws the same mismatch as in the deck benches.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LOGIC = ROOT / "build/rtl/orit_cal.vvp"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class RunError(Exception):
+    pass
+
+
+def subcircuits(path):
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
+def expand(path, skip, seen=None):
+    """The deck's lines with .include expanded, less the subcircuits named in skip."""
+    seen = set() if seen is None else seen
+    path = (ROOT / path).resolve() if not Path(path).is_absolute() else Path(path)
+    if path in seen:
+        return []
+    seen.add(path)
+    lines, dropping = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".include":
+            target = words[1].strip("\"'")
+            if Path(target).name == STANDARD_CELLS.name:
+                continue
+            lines += expand(target, skip, seen)
+        elif keyword == ".subckt" and words[1].lower() in skip:
+            dropping = True
+        elif dropping:
+            dropping = keyword != ".ends"
+        else:
+            lines.append(line)
+    return lines
+
+
+def compose(deck, folder):
+    """Write deck, ready for ngspice, into folder as run.sp."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise RunError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
+    for needed in (header, netlist, STANDARD_CELLS):
+        if not Path(needed).is_file():
+            raise RunError(f"{needed} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    skip = subcircuits(netlist) | subcircuits(STANDARD_CELLS)
+    title, *body = expand(deck, skip)
+    text = "\n".join([title, f".include {header}", f".include {netlist}", f".include {STANDARD_CELLS}", *body, ""])
+
+    # ngspice lowers the case of sim_args, so the logic is linked in under a plain name
+    if "$ROOT/build/rtl/orit_cal.vvp" in text:
+        if not LOGIC.is_file():
+            raise RunError(f"{LOGIC} is missing: make rtl")
+        link = folder / "orit_cal.vvp"
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(LOGIC)
+        text = text.replace("$ROOT/build/rtl/orit_cal.vvp", "./orit_cal.vvp")
+    (folder / "run.sp").write_text(text)
+    return folder / "run.sp"
+
+
+def run(deck, folder, timeout):
+    """Run deck in folder and return the figures that it echoes as name = number."""
+    path = compose(deck, folder)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout
+        )
+    except subprocess.TimeoutExpired:
+        raise RunError(f"{deck} ran past {timeout} s") from None
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError(f"{deck}: ngspice exited with {result.returncode}, see {folder / 'run.log'}")
+    errors = [line for line in result.stdout.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise RunError(f"{deck}: {errors[0].strip()}, see {folder / 'run.log'}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RunError(f"{deck}: '{line.strip()}' is not a number") from None
+    return figures

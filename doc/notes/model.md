@@ -1,0 +1,83 @@
+# Calibration model
+
+model/channel.py writes the channel during the offset calibration as its equations, and
+model/parameters.py fills them from the short benches of one corner and mismatch sample. The
+model is what shows the residual row over 40 samples, and what predicts yield over thousands.
+
+## Equations
+
+All voltages are differential outputs in mV. After done, with cal_en low, the output at code c is
+
+    V(c) = V(32) + Zt * sum over bits k of (b_k(c) - b_k(32)) * I_k
+    Zt   = (V(32) - V0(32)) / 5 uA
+
+where V(32) is the output at mid-scale with the bench's 5 µA source, V0(32) the same without it,
+and Zt * I_k the output step of bit k alone (step0_mv to step5_mv of precal). Zt is the channel's
+DC transimpedance, 2Rf closed-loop, so I_k is each bit's differential current with its mismatch.
+
+While cal_en is high both centring half units feed inn, so the search sees the output half a step
+lower. The model does not assume that half step: it takes the settled level at code 32 during the
+search, S(32), from the step bench, and prints V(32) - S(32) as search_shift_mv. At strobe i of
+the search, with codes c_0 = 32, c_1, ..., c_i set at the rising edges before each strobe,
+
+    v_0 = the first strobe's level in the step bench
+    v_i = S(32) + V(c_i) - V(32) - sum over j = 1..i of (V(c_j) - V(c_j-1)) * u(i - j)
+
+where u(0) and u(1) are the shares of a code step still unsettled 0.5 µs and 1.5 µs after it,
+from the step bench; later ones are taken as zero (u(1) is about 2e-5). The comparator decides
+high when v_i lies above its trip point, the output level at which cmp flips as the trip bench
+finds it with the channel's own clock, cal_en and a code step before each strobe. The search is
+orit_cal's: a strobe that decides high clears the trial bit at the next edge, and the next lower
+bit is set. The residual is V(c) at the final code.
+
+The output noise at a strobe is the rms of .noise from 1 kHz to 100 MHz at code 32 with the
+source, which holds the OTA's flicker and thermal noise, the DAC's and the source resistor's.
+The model draws it independently at each strobe. That is an estimate: ngspice has no periodic
+noise analysis, the comparator's own noise is not in it, and noise below about 100 kHz is in
+fact correlated across one search. It is about
+0.1 mV against a 5 mV step, so it matters only to samples whose level falls within a fraction
+of a millivolt of the trip point. cal_yield draws it from a generator seeded with the sample's
+seed; the agreement bench runs the model without it, because the transistors are silent in a
+transient.
+
+## Benches
+
+| bench | kind | what it does |
+| --- | --- | --- |
+| benches/precal.sp | deck, run by the command benches | DC sweep over codes 0, 1, 2, 4, 8, 16, 32, 31, 63 with the source and 32 without it; then .noise at code 32 |
+| benches/step.sp | deck, run by the command benches | transient with the channel's clock: cal_en rises at code 32, and two periods later the code steps to 16; levels at five strobes |
+| benches/trip.sp | deck, also a bench of its own | the comparator's trip point inside the channel (doc/notes/mismatch-benches.md) |
+| benches/cal_yield.py | command | runs the three decks for one corner and sample, feeds the model, prints pass and residual_mv, and keeps parameters.json for make yield |
+| benches/agreement.py | command | the same, plus the whole-channel transient benches/channel.sp; prints delta_mv, model_code, transistor_code and the early and late thresholds of both |
+
+benches/lib/compose.py puts each deck together as signoff does for a deck bench: signoff's
+header, its netlist of the listed cells (the drawn core's extraction, the other blocks'
+schematics), the kit's standard cells, then the deck with its own copies of those cells dropped.
+The channel is the first instance in every deck, and each run checks that all its decks print the
+same drawn threshold shift for the bias block's first device and the comparator input xmin1.
+
+## Failures met
+
+The first version of precal ran its .noise with cal_en high, so that the DAC's gate line would
+be bypassed as during the search. In the first whole `signoff run signoff/orit.toml`, 16 of the
+80 cal_yield samples (and 2 of the 6 agreement samples) stopped there: the operating point for
+.noise failed through gmin and source stepping, with trouble at an rppd node of the extracted
+core. The DC sweep before it had converged on every sample, with cal_en low. The .noise now
+runs with cal_en low, after done's state. At code 32 the gate line's noise nearly cancels: the
+nominal sample at ss_cold gave 0.08508 mV with cal_en high and 0.08511 mV with it low
+(`signoff sim` of precal at ss_cold, both versions).
+
+## Fault
+
+tests/faults/cmp_input_unequal_widths.patch draws the comparator's inn input device with 6
+fingers instead of 8. On the nominal sample it moves the trip point from 0.02 to -10.7 mV at
+ss_cold and from 0.2 to -18.4 mV at ss_hot (trip bench, `signoff sim` at each corner on a copy
+of the cells with the patch). The model takes that figure from the comparator, and cal_yield
+then ends on code 19 at ss_cold with a residual of -13.3 mV, and on code 18 at ss_hot with
+-19.2 mV, which fails the 15 mV bound, so residual_model fails at ss_hot. Four fingers against
+eight moved the trip point out of the trip bench's search range at ss_hot, which stops the
+bench rather than failing the row, so it was not used.
+
+signoff gives each planted fault an equal share of its jobs and runs the faults after the
+rows. This fault reruns all 80 cal_yield samples, so the Makefile runs signoff with three jobs
+a core, which keeps every core busy while it does.
