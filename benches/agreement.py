@@ -44,8 +44,7 @@ def main():
         "late_dvth_short_mv": precal["late_dvth_mv"],
         "late_dvth_transient_mv": transient["late_dvth_mv"],
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    wf.print_figures(figures)
 
 
 if __name__ == "__main__":

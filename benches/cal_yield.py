@@ -64,8 +64,7 @@ def main():
         "early_dvth_mv": precal["early_dvth_mv"],
         "late_dvth_mv": precal["late_dvth_mv"],
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    wf.print_figures(figures)
 
 
 if __name__ == "__main__":

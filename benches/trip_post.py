@@ -24,15 +24,7 @@ def measure(path, vdd):
     data = wf.read_wrdata(path, NAMES)
     time = data["time"]
     half = vdd / 2
-    difference = data["v(outp)"] - data["v(outn)"]
-    common = (data["v(outp)"] + data["v(outn)"]) / 2
-
-    instants = comparator.strobes(time, data["v(clk)"], data["v(cal_en)"], half)
-    if len(instants) != SEARCH_STROBES + FLIP_STROBES:
-        raise wf.MeasurementError(f"{len(instants)} strobes while cal_en was high, not {SEARCH_STROBES + FLIP_STROBES}")
-    if any(abs(level - half) > COMMON_MODE_SPAN for level in comparator.levels_at(time, common, instants)):
-        raise wf.MeasurementError("the output common mode is far from vdd/2 at a strobe: the channel is not running")
-    levels = comparator.levels_at(time, difference, instants)
+    instants, levels = comparator.strobe_levels(data, vdd, SEARCH_STROBES + FLIP_STROBES, COMMON_MODE_SPAN)
     decided = [level > half for level in comparator.levels_at(time, data["v(cmp)"], [t + DECISION_WAIT for t in instants])]
 
     trip, below, above = comparator.trip_point(levels[:SEARCH_STROBES], decided[:SEARCH_STROBES])

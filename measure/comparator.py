@@ -23,6 +23,23 @@ def levels_at(time, value, instants):
     return [float(np.interp(instant, time, value)) for instant in instants]
 
 
+def strobe_levels(data, vdd, count, span):
+    """Strobe instants while cal_en is high, and outp - outn at each.
+
+    There must be count strobes, and the output common mode must lie within span of vdd/2 at
+    each, or the channel is not running.
+    """
+    time = data["time"]
+    half = vdd / 2
+    instants = strobes(time, data["v(clk)"], data["v(cal_en)"], half)
+    if len(instants) != count:
+        raise MeasurementError(f"{len(instants)} strobes while cal_en was high, not {count}")
+    common = (data["v(outp)"] + data["v(outn)"]) / 2
+    if any(abs(level - half) > span for level in levels_at(time, common, instants)):
+        raise MeasurementError("the output common mode is far from vdd/2 at a strobe: the channel is not running")
+    return instants, levels_at(time, data["v(outp)"] - data["v(outn)"], instants)
+
+
 def trip_point(levels, decided_high):
     """Midpoint between the highest level decided low and the lowest decided high.
 

@@ -16,17 +16,8 @@ def measure(path, vdd):
     after the step, which stands for the settled level.
     """
     data = wf.read_wrdata(path, NAMES)
-    time = data["time"]
-    half = vdd / 2
-    difference = data["v(outp)"] - data["v(outn)"]
-    common = (data["v(outp)"] + data["v(outn)"]) / 2
-
-    instants = comparator.strobes(time, data["v(clk)"], data["v(cal_en)"], half)
-    if len(instants) != STROBES:
-        raise wf.MeasurementError(f"{len(instants)} strobes while cal_en was high, not {STROBES}")
-    if any(abs(level - half) > COMMON_MODE_SPAN for level in comparator.levels_at(time, common, instants)):
-        raise wf.MeasurementError("the output common mode is far from vdd/2 at a strobe: the channel is not running")
-    levels = [level * 1e3 for level in comparator.levels_at(time, difference, instants)]
+    _, levels = comparator.strobe_levels(data, vdd, STROBES, COMMON_MODE_SPAN)
+    levels = [level * 1e3 for level in levels]
 
     before, settled = levels[STEP_AFTER - 1], levels[-1]
     step = settled - before

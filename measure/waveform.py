@@ -35,6 +35,20 @@ def read_wrdata(path, names):
     return {name: data[:, header.index(name)] for name in names + ["time"] if name in header}
 
 
+def write_wrdata(path, columns):
+    """Write columns, time first, in the layout that read_wrdata reads."""
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12g}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def _window(time, start, stop):
     if not np.all(np.diff(time) >= 0):
         raise MeasurementError("time does not increase")
@@ -134,5 +148,4 @@ def post(bench, measure):
         figures = measure(folder / f"{bench}.txt", vdd)
     except MeasurementError as error:
         sys.exit(f"{bench}: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)

@@ -48,10 +48,7 @@ def trip_record(path, rise_delay=2e-9, fall_delay=5e-9, shift_mv=0.0, flip_overd
         "v(cmp)": decision,
         "i(vdd)": current,
     }
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12g}" for value in row) for row in rows) + "\n")
-    return path
+    return wf.write_wrdata(path, columns)
 
 
 def test_falling_edges_of_a_square_wave():

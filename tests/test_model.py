@@ -130,10 +130,7 @@ def step_record(path, before_mv, after_mv, tau, first_mv=None, strobes_high=True
         "v(clk)": clock,
         "v(cal_en)": cal_en,
     }
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12g}" for value in row) for row in rows) + "\n")
-    return path
+    return wf.write_wrdata(path, columns)
 
 
 def test_step_measure_of_a_first_order_record(tmp_path):
