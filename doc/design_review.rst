@@ -172,3 +172,6 @@ break at the split core pins opens the Rf and Cf path and the CM sense once each
 Miller capacitors on the OTA side; one extra 0.5 uA unit into inn lowers the output by half a
 step at every corner, because both scale with Rf, and the search then ends half a step nearer
 the trip point; the CPU time of CI stays near 4,600 CPU seconds.
+That last estimate did not hold once the model was built: the CI run of commit 92f0d68 used
+about 300 CPU minutes (38.8 minutes on 8 cores), most of it in the 80 cal_yield samples, the
+model fault's rerun of the same 80 samples and the 40-sample start-up runs.

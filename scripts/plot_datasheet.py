@@ -20,7 +20,7 @@ def curves(run, bench, column):
     for corner in CORNERS:
         path = Path(run) / bench / corner / f"{bench}.txt"
         try:
-            record = wf.read_wrdata(path, [column])
+            record = wf.read_wrdata(path, ["frequency", column])
         except wf.MeasurementError as error:
             sys.exit(str(error))
         data[corner] = (record["frequency"], record[column])

@@ -1,0 +1,168 @@
+# ORIT datasheet
+
+ORIT is one baseband channel of a direct-conversion receiver for automotive keyless entry and
+tyre-pressure radios, on IHP SG13G2. A passive mixer delivers its differential output current
+into the channel's two virtual grounds, and a fully differential two-stage OTA with Rf (rppd)
+and Cf (cap_cmim) in each feedback path turns it into 80 dBΩ of differential output voltage
+with a pole near 1.5 MHz. The Q channel is a second instance.
+
+The mixer's LO leakage puts an offset current on the inputs, 5 µA in the bench's source model,
+which would be 50 mV at the output. At power-up a successive-approximation search in
+SystemVerilog (orit_cal) drives a 6-bit current DAC at the virtual grounds until a StrongARM
+comparator on the outputs sees the sign flip, so the channel starts within a few millivolts of
+zero, its own offset included.
+
+![core layout](plots/core_layout.png)
+
+The core (OTA, CMFB and feedback network, 402 × 325 µm) is drawn by layout/core.py, is clean
+in the kit's DRC and matches its schematic in LVS (`signoff run signoff/core.toml`). The bias
+block, DAC and comparator are schematics, and orit_cal is routed in the kit's stock OpenROAD
+flow as a separate block.
+
+## Ports
+
+| port | direction | description |
+| --- | --- | --- |
+| inp, inn | in | current inputs, virtual grounds near vdd/2 + 80 mV |
+| outp, outn | out | differential output, common mode at vdd/2, 0.8 Vpp differential full scale, 1 pF load |
+| iref | in | 10 µA reference current, sunk by the bias block |
+| en | in | power-up and calibration start, active high |
+| clk | in | 1 MHz calibration clock, CMOS levels |
+| rst_n | in | orit_cal's asynchronous clear, active low |
+| done | out | calibration finished; the code is held until en falls |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+Inside the channel, orit_cal's code[5:0] and cal_en reach the DAC and comparator through two
+kit inverters each, and the comparator's cmp returns to orit_cal.
+
+## Operating conditions
+
+| condition | value |
+| --- | --- |
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 125 C |
+| reference current | 10 µA into iref |
+| calibration clock | 1 MHz, 50 % duty |
+| source | mixer current behind 2 kΩ and 20 pF differential |
+| load | 1 pF on each output |
+
+The figures below come at five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and
+125 C, resistors and capacitors at their worst case), ff_cold and ff_hot (1.32 V, -40 and 125 C,
+best case).
+
+## Calibration
+
+| step | time after en rises |
+| --- | --- |
+| bias and CM loop start, outputs settle within 10 mV | 1.0 µs at the slowest corner |
+| en passes orit_cal's two synchroniser flip-flops; the third rising clk edge raises cal_en with code 100000 | 2 to 3 µs |
+| the comparator strobes at each falling edge while cal_en is high; each rising edge keeps or clears one bit and sets the next | one bit a cycle |
+| the ninth rising edge raises done and drops cal_en; the comparator stops | 8.5 µs with a 1 MHz clock |
+
+A strobe that sees the output above the comparator's trip point clears the trial bit. While
+cal_en is high the DAC's two centring half units both feed inn, which holds the output half a
+step low; after done one feeds each side, so the search ends on the code whose output lies
+nearest zero rather than just below it. The DAC's unit gate line is low-pass filtered (1 MΩ,
+20 pF) for noise. The filter is bypassed while en is low, for 4 to 12 µs after en rises, and
+while cal_en is high, so that the search sees settled currents.
+The code stays until en falls; a new en starts a full search.
+
+![calibration at tt](plots/calibration_tt.png)
+
+## Performance
+
+Every figure in the table comes from the CI run of commit 92f0d68 (`.ci/run` on a clean clone, 2026-12-22), which ran
+`signoff run` on signoff/orit.toml and signoff/core.toml, both ending SIGNOFF PASS. "Extracted"
+means the whole channel in ngspice with the drawn core simulated from its extraction and the
+bias block, DAC and comparator as schematics; "model" means the calibration model fed by
+that sample's short transistor benches; "40 samples" and "3 samples" are fixed-seed mismatch
+runs. The limits are the specification's, and rows marked "own" are the project's additions.
+
+| row | limit | worst | where | range | from |
+| --- | --- | --- | --- | --- | --- |
+| transimpedance at 100 kHz | 78 to 82 dBΩ | 78.93 dBΩ | ff_cold | 78.93 to 80.64 | extracted |
+| -3 dB bandwidth | ≥ 1.0 MHz | 1.128 MHz | ss_hot | 1.128 to 1.861 | extracted |
+| loop phase margin with the mixer source | ≥ 55° | 66.6° | ff_cold | 66.6 to 76.7 | extracted |
+| CM loop phase margin | ≥ 45° | 58.5° | ff_hot | 58.5 to 87.1 | extracted |
+| input noise at 100 kHz, code 21, DAC included | ≤ 6 pA/√Hz | 5.42 pA/√Hz | ff_hot | 3.49 to 5.42 | extracted |
+| input noise at codes 0 and 63 (own) | ≤ 6 pA/√Hz | 5.62 pA/√Hz | ff_hot | 3.68 to 5.62 | extracted |
+| noise at tt (stretch) | ≤ 4 pA/√Hz | 4.22 pA/√Hz, missed | tt | | extracted |
+| HD3 at 0.8 Vpp, 100 kHz (stretch) | ≤ -50 dBc | -78.6 dBc | tt | | extracted |
+| calibration done after enable, 1 MHz clock | ≤ 10 µs | 8.50 µs | every corner | | extracted, logic in d_cosim |
+| residual offset after calibration | ≤ 15 mV | 2.62 mV | ss_cold | 0.80 to 2.62 | extracted, logic in d_cosim |
+| transimpedance of a tone through the calibrated channel | 78 to 82 dBΩ | 78.93 dBΩ | ff_cold | 78.93 to 80.63 | extracted, transient |
+| supply current, 1.2 V, 27 C, tt | ≤ 1.0 mA | 0.848 mA | tt | | extracted |
+| start-up from enable | ≤ 2 µs | 1.01 µs | ss_hot | 0.64 to 1.01 | extracted |
+| residual within 15 mV, 40 samples at ss_cold and ss_hot | share ≥ 0.95 | 1.00 at both | | worst residual 6.47 mV (ss_cold), 8.07 mV (ss_hot) | model |
+| model against the full transient, 3 samples at ss_cold and ss_hot | ≤ 5 mV | 0.23 mV, same code on all six | ss_hot | 0.15 to 0.23 | model and extracted |
+| calibration done, 3 samples at ss_cold and ss_hot (own) | ≤ 10 µs | 8.50 µs | | | extracted |
+| residual offset, 3 samples at ss_cold and ss_hot (own) | ≤ 15 mV | 5.48 mV | ss_hot | 0.59 to 5.48 | extracted |
+| output CM after start-up from power-down or either rail (own) | ≤ 100 mV | 30.5 mV | ff_cold | 11.7 to 30.5 | extracted |
+| output CM, 40 samples at ff_cold and ss_hot (own) | ≤ 100 mV | 57.9 mV | ff_cold | | extracted |
+| start-up, 40 samples at ss_hot (own) | ≤ 2 µs | 1.03 µs | | | extracted |
+| comparator trip-point sigma, 40 samples (own) | ≤ 4 mV | 3.12 mV | ss_hot | 2.30 to 3.12 | extracted |
+| DNL at the mid-scale carry, 40 samples (own) | ≤ 0.5 LSB | 0.19 LSB | ss_cold | | extracted |
+| offset before calibration, 40 samples (own) | ≤ 140 mV | 60.9 mV | ss_hot | 52.4 to 60.9 | extracted |
+| DAC compliance at 1.08 V (own) | ≤ 1 % | 0.70 % | ss_hot | 0.61 to 0.70 | DAC and bias schematics |
+| DAC error left by the filter bypass (own) | ≤ 0.5 LSB | 0.27 LSB | ff_hot | 0.06 to 0.27 | DAC and bias schematics |
+| comparator decision time at 1.3 mV (own) | ≤ 300 ns | 1.33 ns | ss_hot | 0.56 to 1.33 | extracted |
+| supply change after done, comparator stopped (own) | ≤ 0.1 µA | 0.043 µA | ff_cold | 0.015 to 0.043 | extracted |
+| logic bench failures, unknowns after reset | 0, 0 | 0, 0 | Icarus | | RTL |
+| worst slack, slow corner, 5% derate | ≥ 0 ns | 0.296 ns | 1.08 V, 125 C | | routed logic |
+| worst slack, fast corner, 5% derate | ≥ 0 ns | 0.125 ns | 1.32 V, -40 C | | routed logic |
+| detailed router violations | 0 | 0 | | | routed logic |
+| core DRC errors, LVS | 0, match | 0, match | | | drawn core |
+
+The search ends on code 22 at tt, as a hand calculation of the centred search expects for the
+5 µA source: 50 mV of offset is ten steps of 5 mV, and the half step held while cal_en is high
+puts the last decision between codes 22 and 23. On the six agreement samples the model and
+the transistors ended on the same code every time (21, 22 or 23), and their residuals differ
+by 0.15 to 0.23 mV. The model's residual is the settled output of the DC sweep at the final
+code, the transistors' is the mean output 1 to 3 µs after done in the transient. Hold on the
+enable synchroniser sets the slack at both corners, and setup slack is near 800 ns
+(doc/notes/flow.md).
+
+## Curves
+
+![transimpedance](plots/transimpedance.png)
+
+![input noise](plots/input_noise.png)
+
+Both come from the `ac` and `noise` benches of the CI run of commit 92f0d68 (`.ci/run` on a
+clean clone, 2026-12-22), drawn by `scripts/plot_datasheet.py build/signoff/orit/spec doc/plots`. The noise curve is at code 21
+with the DAC's gate-line filter in circuit, as after done, and leaves out the source resistor's
+own noise. The calibration transient above is benches/channel.sp at tt in the same run, drawn
+by `scripts/plot_channel.py`.
+
+## Calibration yield
+
+`make yield` at commit 9193552 (2026-12-22) ran cal_yield on 40 fixed-seed mismatch samples at
+ss_cold and at ss_hot, fitted a normal distribution (means and full covariance) to the model
+parameters those samples gave, drew 10,000 channels at each corner from it (seed 2026), and ran
+the calibration model on each with its output noise. Its printout, in full:
+
+```
+ss_cold: 40 measured samples, 10000 drawn, seed 2026
+  worst modelled residual: measured samples 6.47 mV, drawn 10.58 mV
+  yield at 15 mV: 100.00% (95% interval 99.96 to 100.00%), measured samples 40 of 40
+  yield at 10 mV: 99.96% (95% interval 99.90 to 99.98%), measured samples 40 of 40
+ss_hot: 40 measured samples, 10000 drawn, seed 2026
+  worst modelled residual: measured samples 8.07 mV, drawn 13.83 mV
+  yield at 15 mV: 100.00% (95% interval 99.96 to 100.00%), measured samples 40 of 40
+  yield at 10 mV: 99.23% (95% interval 99.04 to 99.38%), measured samples 40 of 40
+```
+
+![residual histogram](plots/residual_histogram.png)
+
+The histogram is drawn by scripts/plot_residuals.py from that run. The intervals are Wilson
+score intervals over the 10,000 draws; they leave out the uncertainty of a distribution
+estimated from 40 samples, and the normal fit says nothing about tails beyond what 40 samples
+show. Most channels end within one 5.4 mV step of zero. The tails come from the comparator's trip
+point, whose sigma over the 40 samples was 2.3 mV at ss_cold and 3.1 mV at ss_hot.
+
+## Noise of the clocked search
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+noise that the search sees is an estimate. The model takes the rms output noise from .noise
+over 1 kHz to 100 MHz at code 32 (about 0.1 mV, against a 5 mV step) and draws it afresh at
+each strobe. The comparator's own noise is not in it.
