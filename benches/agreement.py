@@ -1,6 +1,5 @@
 """The model against the full calibration transient on one corner and sample."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -17,8 +16,7 @@ TIMEOUT = 1800
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    folder, vdd = wf.signoff_run()
     try:
         precal, step, trip = cal_yield.short_benches(folder, vdd)
         channel = parameters.channel(precal, step, trip)

@@ -35,8 +35,7 @@ def seed():
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    folder, vdd = wf.signoff_run()
     try:
         precal, step, trip = short_benches(folder, vdd)
         channel = parameters.channel(precal, step, trip)

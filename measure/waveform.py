@@ -138,12 +138,18 @@ def worst(values, key=abs):
     return max(values, key=key)
 
 
-def post(bench, measure):
-    """Run a bench's measure on its record in $SIGNOFF_DIR and print its figures for signoff."""
+def signoff_run():
+    """The run folder and supply that signoff gives a post script or command bench."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         sys.exit("SIGNOFF_VDD is not set")
+    return folder, vdd
+
+
+def post(bench, measure):
+    """Run a bench's measure on its record in $SIGNOFF_DIR and print its figures for signoff."""
+    folder, vdd = signoff_run()
     try:
         figures = measure(folder / f"{bench}.txt", vdd)
     except MeasurementError as error:

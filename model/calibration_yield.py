@@ -29,8 +29,8 @@ def vector(values):
 
 
 def channel_of(row, unsettled_count):
-    bits = list(row[2:8])
-    rest = row[8:]
+    bits = list(row[2 : 2 + model.BITS])
+    rest = row[2 + model.BITS :]
     return model.Channel(
         midscale_mv=row[0],
         own_offset_mv=row[1],

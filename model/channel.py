@@ -4,7 +4,7 @@ Every parameter is a figure of the channel's own short benches at one corner and
 sample (model/parameters.py). Voltages are differential output voltages in mV.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -30,7 +30,6 @@ class Channel:
     # rms output noise at a strobe, from .noise
     noise_mv: float = 0.0
     source_ua: float = SOURCE_OFFSET_UA
-    names: dict = field(default_factory=dict)
 
     def transimpedance_kohm(self):
         """Zt = 2Rf at DC, from the output that the 5 uA source makes at code 32."""
@@ -42,10 +41,11 @@ class Channel:
         return [step / zt for step in self.bit_mv]
 
     def output_mv(self, code):
-        """Settled output after done: V(c) = V(32) + Zt * sum over bits of (b(c) - b(32)) * Ibit."""
-        zt = self.transimpedance_kohm()
-        current = sum((bit_of(code, k) - bit_of(MIDSCALE, k)) * i for k, i in enumerate(self.bit_current_ua()))
-        return self.midscale_mv + zt * current
+        """Settled output after done: V(c) = V(32) + Zt * sum over bits of (b(c) - b(32)) * Ibit.
+
+        Zt * Ibit is each bit's output step, so the sum runs over bit_mv directly.
+        """
+        return self.midscale_mv + sum((bit_of(code, k) - bit_of(MIDSCALE, k)) * step for k, step in enumerate(self.bit_mv))
 
     def search_shift_mv(self):
         """How far below V(c) the output sits while cal_en is high: half a step by design."""
