@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/orit.sim.channel/spec/channel/tt
 
-.PHONY: all calibrate test pytest signoff gmid rtl layout yield clean
+.PHONY: all calibrate test pytest signoff gmid rtl layout extract yield clean
 
 all: calibrate
 
@@ -33,15 +33,22 @@ build/gds/core.gds: layout/core.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds doc/plots/core_layout.png
 
+# the core's netlist for simulation: Magic's extraction, parallel fingers merged
+extract: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/gds/core.gds layout/merge_fingers.py
+	signoff extract signoff/core.toml core
+	python3 layout/merge_fingers.py build/extracted/core.spice $@
+
 # whole-channel calibration at typical
-calibrate: $(PYTHON) rtl layout
+calibrate: $(PYTHON) rtl extract
 	signoff sim signoff/orit.toml channel --corner tt --samples 0
 	$(PYTHON) scripts/plot_channel.py $(CHANNEL_RUN)/channel.txt build/plots/calibration.png
 	@echo "plot: build/plots/calibration.png"
 
 # calibration yield over 10,000 modelled channels a corner, drawn like 40 samples of cal_yield
 YIELD_RUN := build/yield
-yield: $(PYTHON) rtl layout
+yield: $(PYTHON) rtl extract
 	signoff sim signoff/orit.toml cal_yield --corner ss_cold,ss_hot --samples 40 --out $(YIELD_RUN)
 	$(PYTHON) -m model.calibration_yield $(YIELD_RUN)/spec/cal_yield --corners ss_cold ss_hot --count 10000 --out $(YIELD_RUN) | tee $(YIELD_RUN)/yield.txt
 	$(PYTHON) scripts/plot_residuals.py $(YIELD_RUN) build/plots/residuals.png
@@ -54,7 +61,7 @@ pytest: $(PYTHON)
 # every core busy through both phases; each ngspice run has one thread.
 SIGNOFF_JOBS ?= $(shell echo $$((3 * $$(nproc))))
 
-signoff: $(PYTHON) gmid rtl layout
+signoff: $(PYTHON) gmid rtl extract
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 	  signoff run -j $(SIGNOFF_JOBS) $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
