@@ -175,3 +175,5 @@ the trip point; the CPU time of CI stays near 4,600 CPU seconds.
 That last estimate did not hold once the model was built: the CI run of commit 92f0d68 used
 about 300 CPU minutes (38.8 minutes on 8 cores), most of it in the 80 cal_yield samples, the
 model fault's rerun of the same 80 samples and the 40-sample start-up runs.
+Simulating the core from Magic's extraction with its parallel fingers merged (commit 60cdd30)
+brought the CI run to about 106 CPU minutes, 14.4 minutes on 8 cores.

@@ -28,11 +28,12 @@ The Q channel is a second instance.
 The channel meets every row of its specification at the five locked corners, tt (1.2 V, 27 C),
 ss_cold and ss_hot (1.08 V, -40 and 125 C), ff_cold and ff_hot (1.32 V, -40 and 125 C), with
 the core (OTA, CMFB and feedback network, 402 × 325 µm) drawn by layout/core.py and simulated
-from its extraction, and the bias block, DAC and comparator as schematics. Only the stretch
-noise row is missed (4.22 against 4 pA/√Hz at tt). doc/datasheet.md has the channel's ports,
-timing, every row with its worst figure and the curves. All figures there and below come from
-one run of `.ci/run` on a clean clone of commit 92f0d68 on 2026-12-22, in which
-`signoff run signoff/core.toml` and `signoff run signoff/orit.toml` both ended SIGNOFF PASS.
+from Magic's extraction with its parallel fingers merged, and the bias block, DAC and
+comparator as schematics. Only the stretch noise row is missed (4.22 against 4 pA/√Hz at tt).
+doc/datasheet.md has the channel's ports, timing, every row with its worst figure and the
+curves. The rows' figures there and below come from the CI run (`.ci/run` on a clean clone) of
+commit 60cdd30 on 2026-12-23, in which `signoff run signoff/core.toml` and
+`signoff run signoff/orit.toml` both ended SIGNOFF PASS.
 
 | row | limit | worst |
 | --- | --- | --- |
@@ -43,7 +44,7 @@ one run of `.ci/run` on a clean clone of commit 92f0d68 on 2026-12-22, in which
 | calibration done after enable | ≤ 10 µs | 8.50 µs |
 | residual offset after calibration | ≤ 15 mV | 2.62 mV (ss_cold) |
 | residual within 15 mV, model, 40 samples at ss_cold and ss_hot | share ≥ 0.95 | 1.00 at both |
-| model against transistors, 3 samples at each slow corner | ≤ 5 mV | 0.23 mV, same code on all six |
+| model against transistors, 3 samples at each slow corner | ≤ 5 mV | 0.25 mV, same code on all six |
 | supply current at tt | ≤ 1.0 mA | 0.848 mA |
 | HD3 at 0.8 Vpp (stretch) | ≤ -50 dBc | -78.6 dBc |
 | orit_cal slack, slow and fast corner, 5% derate | ≥ 0 ns | 0.296 and 0.125 ns |
@@ -53,14 +54,15 @@ one run of `.ci/run` on a clean clone of commit 92f0d68 on 2026-12-22, in which
 
 The search ends on code 22 at tt, which a hand calculation of the centred search expects for
 the 5 µA source offset. The calibration model in model/ is fed by each sample's short benches
-(doc/notes/model.md) and agrees with the full transient to within 0.23 mV on the six samples
-that run both. `make yield` drew 10,000 channels at each slow corner from the 40 measured
-samples; all ended within 15 mV (Wilson 95% interval 99.96 to 100%), and 99.23% within 10 mV
-at ss_hot (doc/datasheet.md).
+(doc/notes/model.md) and agrees with the full transient to within 0.25 mV on the six samples
+that run both. `make yield` at the same commit drew 10,000 channels at each slow corner from
+the 40 measured samples; all ended within 15 mV (Wilson 95% interval 99.96 to 100%), and
+99.44% within 10 mV at ss_hot (doc/datasheet.md).
 
-That CI run took 38.8 minutes on 8 cores, over the 30 minutes aimed at. The rows took 25.6
-minutes and the planted faults 12.5; the fault that moves the model's comparator figure
-reruns all 80 samples of the residual_model row.
+That run took 14.4 minutes on 8 cores (106 CPU minutes; the rows 8.8 minutes, the planted
+faults 4.7), and the plots come from it. Simulating the core from a netlist with its parallel
+fingers merged, not one device a finger, brought CI down from 38.8 minutes
+(doc/notes/ci-time.md).
 
 ## Set-up and use
 
@@ -76,6 +78,7 @@ packages go into .venv.
 | `make gmid` | writes the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos under build/gmid |
 | `make yield` | runs cal_yield on 40 samples at ss_cold and ss_hot, then the model on 10,000 channels a corner drawn like them, and prints the yield at 15 and 10 mV; not part of CI |
 | `make layout` | draws the core (OTA, CMFB and feedback network) into build/gds/core.gds with the kit's PCells, through $PYTHON_EXE, and redraws doc/plots/core_layout.png |
+| `make extract` | extracts the drawn core with `signoff extract` (Magic) and merges its parallel fingers into build/extracted/core_merged.spice, the netlist that signoff/orit.toml simulates |
 
 `signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, signoff/pending, which CI prints.
@@ -86,7 +89,7 @@ that everything that failed is on the pending list, signoff/pending, which CI pr
 | --- | --- |
 | cells/ | one SPICE subcircuit a block: ota, cmfb, fbnet, bias, dac, comparator, and the levels core and channel |
 | rtl/ | orit_cal.sv, the calibration logic |
-| layout/ | core.py, the script that draws the core |
+| layout/ | core.py, the script that draws the core, and merge_fingers.py, which merges the parallel fingers of its extraction for simulation |
 | benches/ | ngspice decks, one for each figure, with their post-processing |
 | measure/ | waveform measurements used by the benches, tested in tests/ |
 | model/ | the calibration model, its parameters from the short benches, and the yield estimate |

@@ -71,10 +71,12 @@ The code stays until en falls; a new en starts a full search.
 
 ## Performance
 
-Every figure in the table comes from the CI run of commit 92f0d68 (`.ci/run` on a clean clone, 2026-12-22), which ran
-`signoff run` on signoff/orit.toml and signoff/core.toml, both ending SIGNOFF PASS. "Extracted"
-means the whole channel in ngspice with the drawn core simulated from its extraction and the
-bias block, DAC and comparator as schematics; "model" means the calibration model fed by
+Every figure in the table comes from the CI run of commit 60cdd30 (`.ci/run` on a clean
+clone, 2026-12-23), which ran `signoff run` on signoff/orit.toml
+and signoff/core.toml, both ending SIGNOFF PASS. "Extracted"
+means the whole channel in ngspice with the drawn core simulated from Magic's extraction, its
+parallel fingers merged into one finger with a multiplier (`make extract`), and the bias block,
+DAC and comparator as schematics; "model" means the calibration model fed by
 that sample's short transistor benches; "40 samples" and "3 samples" are fixed-seed mismatch
 runs. The limits are the specification's, and rows marked "own" are the project's additions.
 
@@ -92,17 +94,17 @@ runs. The limits are the specification's, and rows marked "own" are the project'
 | residual offset after calibration | ≤ 15 mV | 2.62 mV | ss_cold | 0.80 to 2.62 | extracted, logic in d_cosim |
 | transimpedance of a tone through the calibrated channel | 78 to 82 dBΩ | 78.93 dBΩ | ff_cold | 78.93 to 80.63 | extracted, transient |
 | supply current, 1.2 V, 27 C, tt | ≤ 1.0 mA | 0.848 mA | tt | | extracted |
-| start-up from enable | ≤ 2 µs | 1.01 µs | ss_hot | 0.64 to 1.01 | extracted |
-| residual within 15 mV, 40 samples at ss_cold and ss_hot | share ≥ 0.95 | 1.00 at both | | worst residual 6.47 mV (ss_cold), 8.07 mV (ss_hot) | model |
-| model against the full transient, 3 samples at ss_cold and ss_hot | ≤ 5 mV | 0.23 mV, same code on all six | ss_hot | 0.15 to 0.23 | model and extracted |
+| start-up from enable | ≤ 2 µs | 1.02 µs | ss_hot | 0.64 to 1.02 | extracted |
+| residual within 15 mV, 40 samples at ss_cold and ss_hot | share ≥ 0.95 | 1.00 at both | | worst residual 8.10 mV (ss_cold), 8.01 mV (ss_hot) | model |
+| model against the full transient, 3 samples at ss_cold and ss_hot | ≤ 5 mV | 0.25 mV, same code on all six | ss_hot | 0.15 to 0.25 | model and extracted |
 | calibration done, 3 samples at ss_cold and ss_hot (own) | ≤ 10 µs | 8.50 µs | | | extracted |
-| residual offset, 3 samples at ss_cold and ss_hot (own) | ≤ 15 mV | 5.48 mV | ss_hot | 0.59 to 5.48 | extracted |
+| residual offset, 3 samples at ss_cold and ss_hot (own) | ≤ 15 mV | 7.28 mV | ss_hot | 1.26 to 7.28 | extracted |
 | output CM after start-up from power-down or either rail (own) | ≤ 100 mV | 30.5 mV | ff_cold | 11.7 to 30.5 | extracted |
-| output CM, 40 samples at ff_cold and ss_hot (own) | ≤ 100 mV | 57.9 mV | ff_cold | | extracted |
+| output CM, 40 samples at ff_cold and ss_hot (own) | ≤ 100 mV | 70.8 mV | ff_cold | | extracted |
 | start-up, 40 samples at ss_hot (own) | ≤ 2 µs | 1.03 µs | | | extracted |
-| comparator trip-point sigma, 40 samples (own) | ≤ 4 mV | 3.12 mV | ss_hot | 2.30 to 3.12 | extracted |
+| comparator trip-point sigma, 40 samples (own) | ≤ 4 mV | 3.02 mV | ss_hot | 2.44 to 3.02 | extracted |
 | DNL at the mid-scale carry, 40 samples (own) | ≤ 0.5 LSB | 0.19 LSB | ss_cold | | extracted |
-| offset before calibration, 40 samples (own) | ≤ 140 mV | 60.9 mV | ss_hot | 52.4 to 60.9 | extracted |
+| offset before calibration, 40 samples (own) | ≤ 140 mV | 58.5 mV | ss_hot | 53.6 to 58.5 | extracted |
 | DAC compliance at 1.08 V (own) | ≤ 1 % | 0.70 % | ss_hot | 0.61 to 0.70 | DAC and bias schematics |
 | DAC error left by the filter bypass (own) | ≤ 0.5 LSB | 0.27 LSB | ff_hot | 0.06 to 0.27 | DAC and bias schematics |
 | comparator decision time at 1.3 mV (own) | ≤ 300 ns | 1.33 ns | ss_hot | 0.56 to 1.33 | extracted |
@@ -116,8 +118,8 @@ runs. The limits are the specification's, and rows marked "own" are the project'
 The search ends on code 22 at tt, as a hand calculation of the centred search expects for the
 5 µA source: 50 mV of offset is ten steps of 5 mV, and the half step held while cal_en is high
 puts the last decision between codes 22 and 23. On the six agreement samples the model and
-the transistors ended on the same code every time (21, 22 or 23), and their residuals differ
-by 0.15 to 0.23 mV. The model's residual is the settled output of the DC sweep at the final
+the transistors ended on the same code every time (20, 21 or 22), and their residuals differ
+by 0.15 to 0.25 mV. The model's residual is the settled output of the DC sweep at the final
 code, the transistors' is the mean output 1 to 3 µs after done in the transient. Hold on the
 enable synchroniser sets the slack at both corners, and setup slack is near 800 ns
 (doc/notes/flow.md).
@@ -128,28 +130,28 @@ enable synchroniser sets the slack at both corners, and setup slack is near 800 
 
 ![input noise](plots/input_noise.png)
 
-Both come from the `ac` and `noise` benches of the CI run of commit 92f0d68 (`.ci/run` on a
-clean clone, 2026-12-22), drawn by `scripts/plot_datasheet.py build/signoff/orit/spec doc/plots`. The noise curve is at code 21
-with the DAC's gate-line filter in circuit, as after done, and leaves out the source resistor's
+Both come from the `ac` and `noise` benches of the CI run of commit 60cdd30 (`.ci/run`
+on a clean clone, 2026-12-23), drawn by `scripts/plot_datasheet.py build/signoff/orit/spec
+doc/plots`. The noise curve is at code 21 with the DAC's gate-line filter in circuit, as after done, and leaves out the source resistor's
 own noise. The calibration transient above is benches/channel.sp at tt in the same run, drawn
 by `scripts/plot_channel.py`.
 
 ## Calibration yield
 
-`make yield` at commit 9193552 (2026-12-22) ran cal_yield on 40 fixed-seed mismatch samples at
+`make yield` at commit 60cdd30 (2026-12-23, in the clone of that CI run) ran cal_yield on 40 fixed-seed mismatch samples at
 ss_cold and at ss_hot, fitted a normal distribution (means and full covariance) to the model
 parameters those samples gave, drew 10,000 channels at each corner from it (seed 2026), and ran
 the calibration model on each with its output noise. Its printout, in full:
 
 ```
 ss_cold: 40 measured samples, 10000 drawn, seed 2026
-  worst modelled residual: measured samples 6.47 mV, drawn 10.58 mV
+  worst modelled residual: measured samples 8.10 mV, drawn 11.58 mV
   yield at 15 mV: 100.00% (95% interval 99.96 to 100.00%), measured samples 40 of 40
-  yield at 10 mV: 99.96% (95% interval 99.90 to 99.98%), measured samples 40 of 40
+  yield at 10 mV: 99.92% (95% interval 99.84 to 99.96%), measured samples 40 of 40
 ss_hot: 40 measured samples, 10000 drawn, seed 2026
-  worst modelled residual: measured samples 8.07 mV, drawn 13.83 mV
+  worst modelled residual: measured samples 8.01 mV, drawn 14.14 mV
   yield at 15 mV: 100.00% (95% interval 99.96 to 100.00%), measured samples 40 of 40
-  yield at 10 mV: 99.23% (95% interval 99.04 to 99.38%), measured samples 40 of 40
+  yield at 10 mV: 99.44% (95% interval 99.27 to 99.57%), measured samples 40 of 40
 ```
 
 ![residual histogram](plots/residual_histogram.png)
@@ -158,7 +160,7 @@ The histogram is drawn by scripts/plot_residuals.py from that run. The intervals
 score intervals over the 10,000 draws; they leave out the uncertainty of a distribution
 estimated from 40 samples, and the normal fit says nothing about tails beyond what 40 samples
 show. Most channels end within one 5.4 mV step of zero. The tails come from the comparator's trip
-point, whose sigma over the 40 samples was 2.3 mV at ss_cold and 3.1 mV at ss_hot.
+point, whose sigma over the 40 samples was 2.4 mV at ss_cold and 3.0 mV at ss_hot.
 
 ## Noise of the clocked search
 

@@ -110,3 +110,9 @@ copies of the two decks whose nodeset names only the core's pins and whose noise
 total alone. On the extracted core the CM phase margin is 4 to 5° lower, the differential phase
 margin under 1° lower and the crossovers within 2%, while the ac and noise figures agree within
 0.1%.
+
+The channel's configuration simulates the core from Magic's extraction with its parallel
+fingers merged (414 MOS fingers into 62 instances of one finger with m, layout/merge_fingers.py),
+which signoff checks against the schematic and for at least half of Magic's capacitance (it
+keeps every wiring capacitor Magic wrote). At the nominal sample it gives Magic's figures, and
+the CI run of commit 60cdd30 took 14.4 minutes against 38.8 with Magic's netlist (doc/notes/ci-time.md).

@@ -58,23 +58,25 @@ same drawn threshold shift for the bias block's first device and the comparator 
 
 ## Results
 
-From the CI run of commit 92f0d68 (`signoff run signoff/orit.toml`, extracted core), over the
-40 cal_yield samples at each corner:
+From `make yield` at commit 60cdd30 (its cal_yield run, `signoff sim signoff/orit.toml cal_yield
+--corner ss_cold,ss_hot --samples 40`, extracted core; the same figures as the CI run of that
+commit), over the 40 cal_yield samples at each corner:
 
 | figure | ss_cold | ss_hot |
 | --- | --- | --- |
-| Zt at DC (kΩ) | 10.72 to 10.77 | 10.75 to 10.87 |
-| search shift, V(32) - S(32) (mV) | 2.64 to 2.75 | 2.69 to 2.77 |
-| unsettled share 0.5 µs after the step | 0.0235 to 0.0240 | 0.0335 to 0.0343 |
+| Zt at DC (kΩ) | 10.72 to 10.77 | 10.73 to 10.88 |
+| search shift, V(32) - S(32) (mV) | 2.64 to 2.76 | 2.69 to 2.77 |
+| unsettled share 0.5 µs after the step | 0.0233 to 0.0242 | 0.0332 to 0.0344 |
 | output noise at a strobe (mV rms) | 0.085 | 0.115 |
-| final codes | 21 (16), 22 (23), 23 (1) | 20 (3), 21 (13), 22 (19), 23 (5) |
-| worst modelled residual (mV) | 6.47 | 8.07 |
+| final codes | 20 (1), 21 (16), 22 (20), 23 (3) | 20 (2), 21 (16), 22 (18), 23 (4) |
+| worst modelled residual (mV) | 8.10 | 8.01 |
 | samples within 15 mV | 40 of 40 | 40 of 40 |
 
 The search shift is the half step the centring half units hold while cal_en is high, and the
 unsettled share is the closed loop's: 2.4 % (ss_cold) to 3.4 % (ss_hot) of an 88 mV step is still missing half a
 cycle later. On the three agreement samples at each corner, the model and the whole-channel
-transient ended on the same code every time, and their residuals differ by 0.15 to 0.23 mV.
+transient ended on the same code every time, and their residuals differ by 0.15 to 0.25 mV
+(CI run of 60cdd30).
 The early and late devices' drawn threshold shifts were the same in precal, step, trip and
 the transient on all six samples.
 
