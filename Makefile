@@ -25,20 +25,23 @@ build/rtl/orit_cal.vvp: rtl/orit_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# core layout and its picture
+# block layouts and their pictures
 PYTHON_EXE ?= python3
-layout: build/gds/core.gds
+BLOCKS := core dac comparator bias
+layout: $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/core.gds: layout/core.py
+build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/core.py build/gds/core.gds doc/plots/core_layout.png
+	$(PYTHON_EXE) layout/$*.py $@ doc/plots/$*_layout.png
 
-# the core's netlist for simulation: Magic's extraction, parallel fingers merged
-extract: build/extracted/core_merged.spice
+# each block's netlist for simulation: Magic's extraction, parallel fingers merged
+extract: $(BLOCKS:%=build/extracted/%_merged.spice)
 
-build/extracted/core_merged.spice: build/gds/core.gds layout/merge_fingers.py
-	signoff extract signoff/core.toml core
-	python3 layout/merge_fingers.py build/extracted/core.spice $@
+.SECONDARY: $(BLOCKS:%=build/gds/%.gds) $(BLOCKS:%=build/extracted/%.spice)
+
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 # whole-channel calibration at typical
 calibrate: $(PYTHON) rtl extract

@@ -2,6 +2,10 @@ ORIT channel: calibration after enable, then a 100 kHz tone
 
 .include benches/lib/channel_run.spice
 
+* enable at 1 us through 50 Ohm
+venable enable_source 0 pulse(0 {vdd} 1u 200p 200p 1 2)
+renable enable_source en 50
+
 * mixer: 5 uA offset, 10 uA tone from 14 us
 imixer inn inp dc 5u sin(5u 10u 100k 14u)
 
@@ -14,10 +18,5 @@ save v(outp) v(outn) v(en) v(done) v(cal_en) v(cmp) i(vdd) v(code5) v(code4) v(c
 tran 2n 36u
 wrdata channel.txt v(outp) v(outn) v(en) v(done) v(cal_en) v(cmp) i(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
-* early and late device of the channel, as in benches/precal.sp
-let early = @n.xdut.xbias.xmeninvn.nsg13_lv_nmos[delvto] * 1e3
-let late = @n.xdut.xcomparator.xmin1.nsg13_lv_nmos[delvto] * 1e3
-echo "early_dvth_mv = $&early"
-echo "late_dvth_mv = $&late"
 .endc
 .end

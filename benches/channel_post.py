@@ -1,4 +1,4 @@
-"""Figures of the whole-channel transient: calibration time, residual, transimpedance, supply."""
+"""Figures of the whole-channel transients: calibration time, residual, transimpedance, supply."""
 
 import math
 import sys
@@ -35,16 +35,23 @@ def expected_code(source_offset, code_step):
     return min(TOP_CODE, max(0, math.floor(position)))
 
 
-def calibration(path, vdd, window_end=None):
-    """Calibration time, residual, supply current and final code of a channel record."""
+def calibration(path, vdd, window_end=None, enables=1):
+    """Calibration time, residual, supply current and final code of a channel record.
+
+    en must rise enables times before done, and the calibration time counts from its last rise.
+    """
     names = ["v(outp)", "v(outn)", "v(en)", "v(done)", "i(vdd)"] + CODES
     data = wf.read_wrdata(path, names)
     time = data["time"]
     vout = data["v(outp)"] - data["v(outn)"]
     half = vdd / 2
 
-    enabled = wf.crossing(time, data["v(en)"], half, rising=True)
-    done = wf.crossing(time, data["v(done)"], half, rising=True, after=enabled)
+    first = wf.crossing(time, data["v(en)"], half, rising=True)
+    done = wf.crossing(time, data["v(done)"], half, rising=True, after=first)
+    rises = [rise for rise in wf.crossings(time, data["v(en)"], half, rising=True) if rise < done]
+    if len(rises) != enables:
+        raise wf.MeasurementError(f"en rose {len(rises)} times before done, not {enables}")
+    enabled = rises[-1]
     window_start = done + 1e-6
     window_stop = min(done + 3e-6, time[-1] if window_end is None else window_end)
     if window_stop - window_start < 0.5e-6:
@@ -74,5 +81,13 @@ def measure(path, vdd):
     return figures
 
 
+def measure_glitch(path, vdd):
+    """benches/glitch.sp: en rises, drops for a short pulse during the search, and rises again."""
+    return calibration(path, vdd, enables=2)[0]
+
+
 if __name__ == "__main__":
-    wf.post("channel", measure)
+    if sys.argv[1:] == ["glitch"]:
+        wf.post("glitch", measure_glitch)
+    else:
+        wf.post("channel", measure)

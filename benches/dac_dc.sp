@@ -34,12 +34,9 @@ vinn inn cm 0
 .control
 set num_threads=1
 save vdd cm i(vinp) i(vinn) xdut.drain0 xdut.drain1 xdut.drain2 xdut.drain3 xdut.drain4 xdut.drain5
-+ @n.xdut.xmunit0.nsg13_lv_pmos[vdss] @n.xdut.xmunit1.nsg13_lv_pmos[vdss] @n.xdut.xmunit2.nsg13_lv_pmos[vdss]
-+ @n.xdut.xmunit3.nsg13_lv_pmos[vdss] @n.xdut.xmunit4.nsg13_lv_pmos[vdss] @n.xdut.xmunit5.nsg13_lv_pmos[vdss]
 op
 let supply = v(vdd)
 set supply = $&supply
-set worst_margin = 1
 set worst_switch = 0
 set worst_change = 0
 set swept = 0
@@ -76,11 +73,6 @@ foreach code 0 21 63
     echo "dac_common_ua = $&common_mid"
   end
   foreach bit 0 1 2 3 4 5
-    let margin = v(vdd) - v(xdut.drain{$bit}) - abs(@n.xdut.xmunit{$bit}.nsg13_lv_pmos[vdss])
-    let lowest = minimum(margin)
-    if lowest < $worst_margin
-      set worst_margin = $&lowest
-    end
     let switch = v(xdut.drain{$bit}) - v(cm)
     let highest = maximum(switch)
     if highest > $worst_switch
@@ -91,9 +83,7 @@ foreach code 0 21 63
   set swept = $&swept_codes
 end
 
-let margin_mv = $worst_margin * 1000
 let switch_mv = $worst_switch * 1000
-echo "dac_sat_margin_mv = $&margin_mv"
 echo "dac_switch_vds_mv = $&switch_mv"
 if $swept = 3
   echo "dac_compliance_pct = $worst_change"

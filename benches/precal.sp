@@ -52,15 +52,6 @@ if maximum(common) > 0.4
 end
 let out = (v(outp) - v(outn)) * 1e3
 
-* early and late device of the channel
-* The core's devices are renumbered once it is extracted, so the early device is the bias
-* block's first. [vth] moves with each device's bias, which differs from bench to bench;
-* [delvto] is the drawn threshold shift itself.
-let early = @n.xdut.xbias.xmeninvn.nsg13_lv_nmos[delvto] * 1e3
-let late = @n.xdut.xcomparator.xmin1.nsg13_lv_nmos[delvto] * 1e3
-echo "early_dvth_mv = $&early"
-echo "late_dvth_mv = $&late"
-
 let offset = out[6]
 let magnitude = abs(offset)
 let own = out[9]

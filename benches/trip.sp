@@ -72,12 +72,6 @@ set wr_vecnames
 save v(outp) v(outn) v(clk) v(cal_en) v(cmp) i(vdd)
 tran 2n 11u 0 20n
 wrdata trip.txt v(outp) v(outn) v(clk) v(cal_en) v(cmp) i(vdd)
-
-* early and late device of the channel, as in benches/precal.sp
-let early = @n.xdut.xbias.xmeninvn.nsg13_lv_nmos[delvto] * 1e3
-let late = @n.xdut.xcomparator.xmin1.nsg13_lv_nmos[delvto] * 1e3
-echo "early_dvth_mv = $&early"
-echo "late_dvth_mv = $&late"
 .endc
 
 * kit cells, for runs outside signoff, which supplies them itself

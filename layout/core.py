@@ -1,64 +1,10 @@
 # ORIT core layout: OTA, CMFB and feedback network as one cell
-import os
 import sys
 
-pdk = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [pdk, pdk + "/pycell4klayout-api/source/python"]
-import pya
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+from kit import Drawing
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("core")
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-          "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
-          "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-          "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
-layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-# cut, size, space, lower enclosure, upper enclosure, lower pad, upper pad
-CUTS = {("GatPoly", "Metal1"): ("Cont", 0.16, 0.18, 0.07, 0.05, 0.30, 0.26),
-        ("Metal1", "Metal2"): ("Via1", 0.19, 0.22, 0.05, 0.05, 0.29, 0.40),
-        ("Metal2", "Metal3"): ("Via2", 0.19, 0.22, 0.05, 0.05, 0.40, 0.40),
-        ("Metal3", "Metal4"): ("Via3", 0.19, 0.22, 0.05, 0.05, 0.40, 0.40),
-        ("Metal4", "Metal5"): ("Via4", 0.19, 0.22, 0.05, 0.05, 0.40, 0.40),
-        ("Metal5", "TopMetal1"): ("TopVia1", 0.42, 0.42, 0.10, 0.42, 0.70, 1.70),
-        ("TopMetal1", "TopMetal2"): ("TopVia2", 0.90, 1.06, 0.50, 0.50, 1.90, 2.10)}
-STACK = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-
-
-def rect(name, x1, y1, x2, y2, cell=None):
-    (cell or top).shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(name, params, x, y, mirror=False):
-    sub = layout.create_cell(name, "SG13_dev", params)
-    trans = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))
-    top.insert(pya.DCellInstArray(sub.cell_index(), trans))
-    return sub
-
-
-def via(x, y, low, high, n=1):
-    """Stack of cut arrays from layer low up to layer high, centred on x, y."""
-    for a, b in zip(STACK[STACK.index(low):STACK.index(high)], STACK[STACK.index(low) + 1:STACK.index(high) + 1]):
-        cut, size, space, enc_low, enc_high, pad_low, pad_high = CUTS[(a, b)]
-        span = n * size + (n - 1) * space
-        for i in range(n):
-            for j in range(n):
-                cx = x - span / 2 + i * (size + space)
-                cy = y - span / 2 + j * (size + space)
-                rect(cut, cx, cy, cx + size, cy + size)
-        for metal, enc, pad in ((a, enc_low, pad_low), (b, enc_high, pad_high)):
-            half = max(span / 2 + enc, pad / 2)
-            rect(metal, x - half, y - half, x + half, y + half)
-
-
-def wire(name, x1, y1, x2, y2, width=0.3):
-    h = width / 2
-    if y1 == y2:
-        rect(name, min(x1, x2) - h, y1 - h, max(x1, x2) + h, y1 + h)
-    else:
-        rect(name, x1 - h, min(y1, y2) - h, x1 + h, max(y1, y2) + h)
+drawing = Drawing("core")
+rect, place, via, wire, tap, pin = drawing.rect, drawing.place, drawing.via, drawing.wire, drawing.tap, drawing.pin
 
 
 # Every device terminal ends in an access point that drops on M2 to its net's M3 track in the channel beside the row.
@@ -133,10 +79,6 @@ def rppd(w, l, units, x, y, bottom, top_net, below, above, gap=1.0):
     else:
         terminal(top_net, below, last, y - 0.28)
     return x + units * (w + gap)
-
-
-def tap(kind, x1, x2, y, t=1.0):
-    place(kind, {"w": f"{x2 - x1:.3f}u", "l": f"{t:.3f}u"}, x1, y)
 
 
 # Floorplan, bottom to top: capacitor array, resistor row, NMOS bias row, input-pair row, PMOS row.
@@ -442,26 +384,10 @@ for (channel_name, net), xs in spans.items():
 PORTS = {"inp": "c2", "inn": "c2", "outp": "c1", "outn": "c1", "fbp": "cap", "fbn": "cap", "ib_ota": "cap", "en": "c2", "ib_cmfb": "c5"}
 
 
-def pin(net, metal, x, y_pin, half=0.1):
-    number = LAYERS[metal][0]
-    top.shapes(layout.layer(number, 2)).insert(pya.DBox(x - half, y_pin - half, x + half, y_pin + half))
-    top.shapes(layout.layer(number, 25)).insert(pya.DText(net, x, y_pin))
-
-
 for net, channel_name in PORTS.items():
     pin(net, "Metal3", min(spans[(channel_name, net)]), tracks[channel_name][net])
 for net, edge in SPINE.items():
     ends = [row["y"] for row, _ in rows if row["rail"] == net]
     pin(net, "Metal2", edge, min(ends) + (-1.47 if net == "vss" else 1.47), 0.5)
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
-layout.write(gds)
-
-# doc/plots/core_layout.png is generated here
-if len(sys.argv) > 2:
-    view = pya.LayoutView()
-    view.load_layout(gds)
-    view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(sys.argv[2], 1200, 900)
+drawing.save(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds", sys.argv[2] if len(sys.argv) > 2 else None)

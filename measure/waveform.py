@@ -92,15 +92,20 @@ def harmonic_dbc(time, value, frequency, start, periods, order):
     return 20 * math.log10(max(harmonic, 1e-30) / fundamental)
 
 
-def crossing(time, value, level, rising=True, after=None):
-    """First time the record crosses level in the given direction, linearly interpolated."""
+def crossings(time, value, level, rising=True, after=None):
+    """Every time the record crosses level in the given direction, linearly interpolated."""
     start = time[0] if after is None else after
     above = value > level
     edges = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > start))[0]
-    if len(edges) == 0:
+    return [float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])) for k in edges]
+
+
+def crossing(time, value, level, rising=True, after=None):
+    """First time the record crosses level in the given direction."""
+    found = crossings(time, value, level, rising, after)
+    if not found:
         raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
-    k = edges[0]
-    return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+    return found[0]
 
 
 def settling_time(time, value, final, tolerance, start):

@@ -1,10 +1,12 @@
 `timescale 1ns / 1ps
 
 // Successive-approximation search for the offset DAC code of one ORIT channel.
-// en is synchronised by two flip-flops, and the third rising clk edge after en sets the
-// MSB trial (100000) and raises cal_en, so the comparator strobes on the falling edges
-// in between. Each later rising edge clears the trial bit if cmp says the output is still
-// positive, sets the next lower bit, and the ninth edge raises done and drops cal_en.
+// en powers the analog blocks directly, so en low clears the synchroniser and the search at
+// once, however short the pulse, and a full search follows the next rise. en is synchronised
+// by two flip-flops, and the third rising clk edge after en sets the MSB trial (100000) and
+// raises cal_en, so the comparator strobes on the falling edges in between. Each later rising
+// edge clears the trial bit if cmp says the output is still positive, sets the next lower
+// bit, and the ninth edge raises done and drops cal_en.
 module orit_cal (
     input  logic       clk,
     input  logic       rst_n,
@@ -19,22 +21,30 @@ module orit_cal (
 
   logic       en_meta;
   logic       en_sync;
+  logic       clear_n;
   logic [5:0] trial;
 
+  // en low acts as an asynchronous clear, released through the synchroniser
+  // always_comb runs once at time zero after the flip-flops' processes have started, so an
+  // en held low from power-up clears them before the first clock edge, as in silicon.
+  always_comb clear_n = rst_n & en;
+
   // en synchroniser
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       en_meta <= 1'b0;
       en_sync <= 1'b0;
     end else begin
-      en_meta <= en;
+      en_meta <= 1'b1;
       en_sync <= en_meta;
     end
   end
 
   // search
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // Its clear is released while en_sync is still low, so a release near a clock edge
+  // leaves the state where it is.
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       code   <= MIDSCALE;
       trial  <= '0;
       cal_en <= 1'b0;

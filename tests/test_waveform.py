@@ -65,6 +65,14 @@ def test_crossing_tells_rising_from_falling():
     assert wf.crossing(time, value, 0.5, rising=False) == pytest.approx(7.0, abs=0.011)
 
 
+def test_crossings_lists_every_edge_of_one_direction():
+    time = np.linspace(0, 9, 901)
+    value = np.where(((time + 1e-9) % 4) < 2, 0.0, 1.0)
+    assert wf.crossings(time, value, 0.5, rising=True) == pytest.approx([2.0, 6.0], abs=0.011)
+    assert wf.crossings(time, value, 0.5, rising=False) == pytest.approx([4.0, 8.0], abs=0.011)
+    assert wf.crossings(time, value, 0.5, rising=True, after=3.0) == pytest.approx([6.0], abs=0.011)
+
+
 def test_crossing_missing_fails():
     time = np.linspace(0, 1, 11)
     with pytest.raises(wf.MeasurementError):
@@ -163,3 +171,39 @@ def test_expected_code_needs_a_step():
         channel_post.expected_code(5e-6, 0.0)
     with pytest.raises(wf.MeasurementError):
         channel_post.expected_code(float("nan"), 1e-6)
+
+
+def enable_record(path, spans, done_at, residual=5e-3, vdd=1.2):
+    """A channel record with en high over each (rise, fall) span, done at done_at, code 22 after."""
+    time = np.linspace(0, 16e-6, 16001)
+    enable = np.zeros_like(time)
+    for rise, fall in spans:
+        enable[(time >= rise) & (time < fall)] = vdd
+    flat = np.ones_like(time)
+    columns = {"time": time, "v(outp)": (vdd + residual) / 2 * flat, "v(outn)": (vdd - residual) / 2 * flat,
+               "v(en)": enable, "v(done)": np.where(time >= done_at, vdd, 0.0), "i(vdd)": -0.8e-3 * flat}
+    for bit, name in enumerate(channel_post.CODES):
+        columns[name] = vdd * ((22 >> (5 - bit)) & 1) * flat
+    return wf.write_wrdata(path, columns)
+
+
+def test_glitch_record_counts_from_the_last_rise(tmp_path):
+    path = enable_record(tmp_path / "glitch.txt", [(1e-6, 3.6e-6), (3.9e-6, 1)], 12.5e-6)
+    figures = channel_post.measure_glitch(path, 1.2)
+    assert figures["done_us"] == pytest.approx(8.6, abs=0.01)
+    assert figures["residual_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert figures["final_code"] == 22
+
+
+def test_glitch_record_without_the_pulse_fails(tmp_path):
+    path = enable_record(tmp_path / "glitch.txt", [(1e-6, 1)], 9.5e-6)
+    with pytest.raises(wf.MeasurementError):
+        channel_post.measure_glitch(path, 1.2)
+
+
+def test_calibration_with_a_second_enable_fails(tmp_path):
+    path = enable_record(tmp_path / "channel.txt", [(1e-6, 3.6e-6), (3.9e-6, 1)], 12.5e-6)
+    with pytest.raises(wf.MeasurementError):
+        channel_post.calibration(path, 1.2)
+    path = enable_record(tmp_path / "single.txt", [(1e-6, 1)], 9.5e-6)
+    assert channel_post.calibration(path, 1.2)[0]["done_us"] == pytest.approx(8.5, abs=0.01)

@@ -16,11 +16,9 @@ rref vdd iref 10meg
 rmixer inp inn 2k
 cmixer inp inn 20p
 
-* clock, enable and reset through 50 Ohm
+* clock and reset through 50 Ohm; each deck drives en
 vclock clock_source 0 pulse(0 {vdd} 0.5u 200p 200p 0.4998u 1u)
 rclock clock_source clk 50
-venable enable_source 0 pulse(0 {vdd} 1u 200p 200p 1 2)
-renable enable_source en 50
 * A reset pulse, not a low start, so the asynchronous clear sees an edge
 vreset reset_source 0 pwl(0 {vdd} 50n {vdd} 50.2n 0 150n 0 150.2n {vdd})
 rreset reset_source rst_n 50

@@ -4,6 +4,13 @@ signoff's header (corner libraries, seed, temperature, vdd) comes first, then it
 the listed cells and the kit's standard cells, then the deck with its includes expanded and
 its own copies of those cells dropped. The channel is the deck's first instance, so every
 device draws the same mismatch as in the deck benches.
+
+Every deck also prints the drawn threshold shift of an early and a late device of the
+channel, so a command bench can check that all its decks of a sample drew the same
+mismatch. [vth] moves with each device's bias, which differs from bench to bench, so the
+probe reads [delvto]. An extraction renames devices, so each is found in the netlist by its
+nets: the early one is the bias block's enable inverter NMOS, the late one the comparator's
+inp input device.
 """
 
 import os
@@ -17,6 +24,13 @@ LOGIC = ROOT / "build/rtl/orit_cal.vvp"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
+# figure: channel instance, cell, model, gate, drain and source in either order
+SAME_DRAW = {
+    "early_dvth_mv": ("xbias", "bias", "sg13_lv_nmos", "en", {"en_b", "vss"}),
+    "late_dvth_mv": ("xcomparator", "comparator", "sg13_lv_nmos", "inp", {"xp", "tail"}),
+}
+
+
 class RunError(Exception):
     pass
 
@@ -28,6 +42,37 @@ def subcircuits(path):
         if len(words) > 1 and words[0].lower() == ".subckt":
             names.add(words[1].lower())
     return names
+
+
+def find_device(lines, cell, model, gate, channel):
+    """The one MOS instance of subcircuit cell with this model, gate net and channel nets."""
+    inside, found = False, []
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) > 5 and words[5] == model:
+            drain, node, source = words[1:4]
+            if node == gate and {drain, source} == channel:
+                found.append(words[0])
+    if len(found) != 1:
+        raise RunError(f"{len(found)} {model} devices in {cell} with gate {gate} between {' and '.join(sorted(channel))}, not one")
+    return found[0]
+
+
+def same_draw_probes(netlist):
+    """Control lines that print the threshold shift of the early and late device."""
+    lines = Path(netlist).read_text().splitlines()
+    probes = ["* same-draw check"]
+    for figure, (instance, cell, model, gate, channel) in SAME_DRAW.items():
+        name = find_device(lines, cell, model, gate, channel)
+        vector = figure.removesuffix("_mv")
+        probes += [f"let {vector} = @n.xdut.{instance}.{name}.n{model}[delvto] * 1e3", f'echo "{figure} = $&{vector}"']
+    return probes
 
 
 def expand(path, skip, seen=None):
@@ -66,6 +111,10 @@ def compose(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     skip = subcircuits(netlist) | subcircuits(STANDARD_CELLS)
     title, *body = expand(deck, skip)
+    ends = [k for k, line in enumerate(body) if line.strip().lower() == ".endc"]
+    if not ends:
+        raise RunError(f"{deck} has no .endc")
+    body[ends[-1]:ends[-1]] = same_draw_probes(netlist)
     text = "\n".join([title, f".include {header}", f".include {netlist}", f".include {STANDARD_CELLS}", *body, ""])
 
     # ngspice lowers the case of sim_args, so the logic is linked in under a plain name

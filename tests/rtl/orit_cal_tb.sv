@@ -56,10 +56,16 @@ module orit_cal_tb;
 
   // Raise en between edges, then follow the search edge by edge.
   task automatic search(input int goal);
-    target = goal;
-    strobes = 0;
     @(negedge clk);
     #250 en = 1'b1;
+    follow(goal);
+  endtask
+
+  // The search from a rise of en: idle for two edges, the MSB trial at the third, done at
+  // the ninth, and the code held until en falls.
+  task automatic follow(input int goal);
+    target = goal;
+    strobes = 0;
     for (int edge_count = 1; edge_count <= 9; edge_count++) begin
       @(posedge clk);
       #1;
@@ -75,7 +81,6 @@ module orit_cal_tb;
     if (code !== goal[5:0]) fail($sformatf("final code for target %0d", goal));
     if (strobes != 6) fail($sformatf("%0d strobes instead of 6", strobes));
 
-    // held until en falls
     repeat (5) begin
       @(posedge clk);
       #1;
@@ -85,6 +90,33 @@ module orit_cal_tb;
     #250 en = 1'b0;
     repeat (3) @(posedge clk);
     #1 expect_idle("after en fell");
+  endtask
+
+  // An en-low pulse shorter than a clock period, wholly between two rising edges: the
+  // search must stop at once and start again in full from the end of the pulse.
+  task automatic glitch(input int goal, input int edges, input int width);
+    target = goal;
+    @(negedge clk);
+    #250 en = 1'b1;
+    repeat (edges) @(posedge clk);
+    #100 en = 1'b0;
+    #1 expect_idle($sformatf("during an en-low pulse of %0d ns after edge %0d", width, edges));
+    #(width - 1) en = 1'b1;
+    #1 expect_idle($sformatf("at the end of an en-low pulse of %0d ns", width));
+    follow(goal);
+  endtask
+
+  // The same pulse after done: the held code is dropped and a full search follows.
+  task automatic glitch_after_done(input int goal, input int width);
+    target = goal;
+    @(negedge clk);
+    #250 en = 1'b1;
+    repeat (11) @(posedge clk);
+    #1 if (done !== 1'b1) fail("no done before the en-low pulse");
+    #99 en = 1'b0;
+    #1 expect_idle($sformatf("during an en-low pulse of %0d ns after done", width));
+    #(width - 1) en = 1'b1;
+    follow(goal);
   endtask
 
   // Drop en after a few decisions, then check that a new en runs a full search.
@@ -119,6 +151,14 @@ module orit_cal_tb;
     search(21);
     abort(10, 8);
     search(42);
+
+    // short en-low pulses, in the search and after done
+    glitch(22, 4, 300);
+    glitch(22, 6, 1);
+    glitch(40, 3, 800);
+    glitch(9, 8, 300);
+    glitch_after_done(22, 300);
+    glitch_after_done(50, 1);
 
     // asynchronous reset mid-search
     target = 7;

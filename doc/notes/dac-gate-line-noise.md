@@ -35,14 +35,16 @@ Figures from `signoff sim signoff/orit.toml noise_codes --corner X` and
 Code 0 and code 63 give the same figure to three digits, each with the source that it
 cancels (+15.75 and −15.75 µA). The gate line's share at the end codes is now about 1.5
 pA/√Hz at ff_hot, against about 4 pA/√Hz before. The DAC alone gives 1.62 pA/√Hz at code 21
-and 2.06 pA/√Hz at code 63 at tt (dac_noise), with the line's share at code 21 down from 1.44
+and 2.06 pA/√Hz at code 63 at tt (dac_noise, a DAC-alone .noise bench removed since), with the line's share at code 21 down from 1.44
 to 0.50 pA/√Hz.
 
 Both noise benches run .noise at the operating point of the settled channel, en high and
 cal_en low, where the bypass is open. Each prints the ratio of the gate line's noise to the
 diode node's and withholds its figure unless the ratio is under 0.6 (about 1 with the
-bypass closed). noise_codes also withholds it unless the filter resistor shows at least
-3 nV/√Hz of its own thermal noise on the line.
+bypass closed). noise_codes also withholds it unless a resistor of the filter's geometry, simulated alone,
+shows at least 0.8 of the thermal noise of its own resistance (0.998 at tt,
+`signoff sim signoff/orit.toml noise_codes --corner tt`). The filter inside the drawn DAC has
+no stable device names, so its own noise on the line cannot be read.
 
 ## Bypass
 
@@ -94,7 +96,7 @@ about 0.6 mV, and at code 21, the bench's own case, by a third of that. The cali
 residual row is not at risk from it. The charge injection alone, seen 1 to 3 µs after done,
 is under 0.04 LSB.
 
-The DAC-only benches (dac_dc, dac_noise) and the channel's precal bench solve the settled state
+The DAC-only benches (dac_dc, and dac_noise before it was removed) and the channel's precal bench solve the settled state
 after done, so the DAC steps that precal reports are those after done. During the search the units run
 higher by the settled shift in the table, 0.19% to 0.36% at the slow corners.
 

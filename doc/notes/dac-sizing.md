@@ -47,8 +47,10 @@ than its width's share, while the long one stays within 1% of half an LSB at eve
 ## Measured
 
 These come from `signoff sim signoff/orit.toml BENCH --corner X` on the schematic, with BENCH
-dac_dc and the DAC-alone benches dac_bits and bias, removed since, and from the same command on a working configuration that also lists
-dac_noise.
+dac_dc and the DAC-alone benches dac_bits and bias, removed since, and from the same command on a working configuration that also listed
+dac_noise, a DAC-alone noise bench removed since. dac_dc no longer prints the unit margin,
+which it read from device parameters that the drawn DAC's extraction renames; the headroom
+table of the extracted channel (doc/notes/channel-headroom.md) now gives it.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
