@@ -1,6 +1,6 @@
 """The core's netlist for simulation: Magic's extraction with its parallel fingers merged.
 
-Magic writes one MOS device per drawn finger, 414 in the core, where the schematic has 62.
+Magic writes one MOS device per drawn finger (414 in the core, where the schematic has 62).
 Fingers that share all four nets, model, length and finger width become one instance with
 m set to their count: PSP multiplies one finger by m, so every finger keeps the width, the
 width effects and the fringe capacitance that it has in Magic's netlist. Junction areas and
@@ -12,12 +12,16 @@ Magic wrote it.
 At the nominal sample the merged netlist gives the same figures as Magic's. Under mismatch
 the kit draws delvto and factuo with a sigma over the square root of m times w times l, the
 spread of the mean of m independent fingers; its draws of w and l (4 nm and 2 nm) are made
-once for the group instead of once a finger, which slightly overstates them.
+once for the group instead of once a finger, which overstates them. In the core that is
+slight. In the DAC, whose units are 1.2 um fingers, one width draw of 0.33% moves a whole
+binary group, where 32 independent fingers would move the MSB group by 0.06%, so the MSB
+group's spread and the sigma of the mid-scale carry DNL roughly double. The carry-DNL row
+is then judged on the wider spread.
 
 Devices and other elements are written in a fixed order, sorted by their nets, so that a
 mismatch sample draws the same values for the same devices whatever order Magic wrote them in.
 
-    python3 layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+    python3 layout/merge_fingers.py build/extracted/dac.spice build/extracted/dac_merged.spice
 """
 
 import re
