@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/orit.sim.channel/spec/channel/tt
 
-.PHONY: all calibrate test pytest signoff gmid rtl layout extract yield clean
+.PHONY: all calibrate test pytest signoff gmid rtl layout extract yield headroom clean
 
 all: calibrate
 
@@ -55,6 +55,11 @@ yield: $(PYTHON) rtl extract
 	signoff sim signoff/orit.toml cal_yield --corner ss_cold,ss_hot --samples 40 --out $(YIELD_RUN)
 	$(PYTHON) -m model.calibration_yield $(YIELD_RUN)/spec/cal_yield --corners ss_cold ss_hot --count 10000 --out $(YIELD_RUN) | tee $(YIELD_RUN)/yield.txt
 	$(PYTHON) scripts/plot_residuals.py $(YIELD_RUN) build/plots/residuals.png
+
+# saturation margin of every device at ss_cold and ff_hot, into doc/notes/channel-headroom.md
+headroom: $(PYTHON) rtl extract
+	signoff sim signoff/orit.toml headroom --corner ss_cold,ff_hot --samples 0 --out build/headroom
+	$(PYTHON) scripts/headroom_table.py build/headroom/spec/headroom doc/notes/channel-headroom.md
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q

@@ -1,116 +1,12 @@
 # ORIT core layout: OTA, CMFB and feedback network as one cell
 import sys
 
-from kit import Drawing
+from kit import Drawing, Router, nmos, pmos
 
 drawing = Drawing("core")
-rect, place, via, wire, tap, pin = drawing.rect, drawing.place, drawing.via, drawing.wire, drawing.tap, drawing.pin
-
-
-# Every device terminal ends in an access point that drops on M2 to its net's M3 track in the channel beside the row.
-access = {}
-
-
-def terminal(net, channel, x, y, metal="Metal1"):
-    access.setdefault(net, []).append((channel, x, y, metal))
-
-
-def mos(kind, wf, l, ng, x, row, gate, drain, source, drain_side="gate", slot=None, dummy=False):
-    """One multi-finger device in a slot starting at x, with gate, source and drain bars across the slot."""
-    pitch = l + 0.38
-    width = ng * pitch + 0.3
-    slot = max(slot or 0, width + 1.0)
-    y0, flip = row["y"], row["flip"]
-    s = -1 if flip else 1
-    x0 = x + (slot - width) / 2
-    place(kind, {"w": f"{wf * ng:.3f}u", "l": f"{l:.3f}u", "ng": ng}, x0, y0, flip)
-    bar_left, bar_right = x + 0.15, x + slot - 0.15
-
-    # gate bar
-    for k in range(ng):
-        rect("GatPoly", x0 + 0.34 + k * pitch, y0 + s * wf, x0 + 0.34 + k * pitch + l, y0 + s * (wf + 0.6))
-    poly_left = min(x0 + 0.34, x0 + 0.34 + l / 2 - 0.25)
-    poly_right = max(x0 + 0.34 + (ng - 1) * pitch + l, x0 + 0.34 + l / 2 + 0.25)
-    rect("GatPoly", poly_left, y0 + s * (wf + 0.3), poly_right, y0 + s * (wf + 0.6))
-    contacts = int((poly_right - poly_left - 0.14 - 0.16) // 0.34) + 1
-    start = (poly_left + poly_right) / 2 - ((contacts - 1) * 0.34 + 0.16) / 2
-    for k in range(contacts):
-        rect("Cont", start + k * 0.34, y0 + s * (wf + 0.37), start + k * 0.34 + 0.16, y0 + s * (wf + 0.53))
-    rect("Metal1", bar_left, y0 + s * (wf + 0.32), bar_right, y0 + s * (wf + 0.58))
-
-    # source bar
-    for k in range(0, ng + 1, 2):
-        rect("Metal1", x0 + 0.07 + k * pitch, y0, x0 + 0.23 + k * pitch, y0 - s * 0.6)
-    rect("Metal1", bar_left, y0 - s * 0.34, bar_right, y0 - s * 0.6)
-
-    # drain bar
-    for k in range(1, ng + 1, 2):
-        xc = x0 + 0.15 + k * pitch
-        rect("Metal1", xc - 0.105, y0 + s * (wf / 2 - 0.225), xc + 0.105, y0 + s * (wf / 2 + 0.225))
-        rect("Via1", xc - 0.095, y0 + s * (wf / 2 - 0.095), xc + 0.095, y0 + s * (wf / 2 + 0.095))
-    rect("Metal2", bar_left, y0 + s * (wf / 2 - 0.15), bar_right, y0 + s * (wf / 2 + 0.15))
-
-    if dummy:
-        # drains joined to the source bar, gate tied at the slot's left edge, all on the rail
-        for k in range(1, ng + 1, 2):
-            rect("Metal1", x0 + 0.07 + k * pitch, y0, x0 + 0.23 + k * pitch, y0 - s * 0.6)
-        rect("Metal1", x + 0.1, y0 - s * 0.6, x + 0.3, y0 + s * (wf + 0.58))
-    else:
-        terminal(gate, row["gate"], x + 0.45, y0 + s * (wf + 0.45))
-        terminal(drain, row["gate"] if drain_side == "gate" else row["source"], x + slot - 0.45, y0 + s * wf / 2, "Metal2")
-    if dummy or source == row["rail"]:
-        rect("Metal1", bar_left, y0 - s * 0.34, bar_right, y0 - s * 1.0)
-    else:
-        terminal(source, row["source"], x + 0.45, y0 - s * 0.47)
-    return x + slot
-
-
-def rppd(w, l, units, x, y, bottom, top_net, below, above, gap=1.0):
-    """A resistor of straight rppd units in series, joined head to head."""
-    for k in range(units):
-        place("rppd", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "b": 0}, x + k * (w + gap), y)
-        if k:
-            head = l + 0.13 if k % 2 else -0.43
-            rect("Metal1", x + (k - 1) * (w + gap) + 0.02, y + head, x + k * (w + gap) + w - 0.02, y + head + 0.3)
-    terminal(bottom, below, x + w / 2, y - 0.28)
-    last = x + (units - 1) * (w + gap) + w / 2
-    if units % 2:
-        terminal(top_net, above, last, y + l + 0.28)
-    else:
-        terminal(top_net, below, last, y - 0.28)
-    return x + units * (w + gap)
-
-
-# Floorplan, bottom to top: capacitor array, resistor row, NMOS bias row, input-pair row, PMOS row.
-# Each row faces the channels above and below it, and every channel holds one M3 track per net.
-tracks = {}
-y = 0.0
-
-
-def channel(name, nets):
-    global y
-    tracks[name] = {net: y + 0.5 + i * 0.8 for i, net in enumerate(nets)}
-    y += len(nets) * 0.8 + 0.6
-
-
-def sequence(devices, row):
-    """Devices side by side, centred on the centre line; returns the row's extent."""
-    widths = [max(d.get("slot", 0), d["ng"] * (d["l"] + 0.38) + 1.3) for d in devices]
-    x = -sum(widths) / 2
-    for d in devices:
-        d = dict(d)
-        kind, wf, l, ng = d.pop("kind"), d.pop("wf"), d.pop("l"), d.pop("ng")
-        x = mos(kind, wf, l, ng, x, row, **d)
-    return -x, x
-
-
-def nmos(wf, l, ng, g="", d="", s="vss", **extra):
-    return dict(kind="nmos", wf=wf, l=l, ng=ng, gate=g, drain=d, source=s, **extra)
-
-
-def pmos(wf, l, ng, g="", d="", s="vdd", **extra):
-    return dict(kind="pmos", wf=wf, l=l, ng=ng, gate=g, drain=d, source=s, **extra)
-
+rect, place, via, wire = drawing.rect, drawing.place, drawing.via, drawing.wire
+router = Router(drawing)
+channel, sequence, rppd, tracks = router.channel, router.sequence, router.resistor, router.tracks
 
 # capacitor array
 # Cf in a common-centroid 2 x 4 array, A B B A over B A A B, with Cc at either end of the upper row.
@@ -154,23 +50,23 @@ for sign in (-1, 1):
     rect("Metal5", sign * 155 - 1, PITCH + MIM, sign * 155 + 1, 127.0)
     via(sign * 155, 127.0, "Metal4", "Metal5")
 
-y = 130.0
+router.y = 130.0
 channel("cap", ["millerp", "inp", "fbn", "ib_ota", "fbp", "inn", "millern"])
 
 # resistor row
 # Rf units interdigitated A B B A; the nulling resistors mirrored beside their capacitors
-row_y = y + 0.73
+row_y = router.y + 0.73
 rppd(2.0, 3.0, 1, -173.0, row_y, "millerp", "stage1n", "cap", "c0")
 rppd(2.0, 3.0, 1, 171.0, row_y, "millern", "stage1p", "cap", "c0")
 rppd(0.5, 23.0, 1, -20.0, row_y, "ib_ota", "biasgate", "cap", "c0")
 for k, (bottom, top_net) in enumerate([("inp", "rfp"), ("inn", "rfn"), ("fbp", "rfn"), ("fbn", "rfp")]):
     rppd(2.0, 19.2, 1, -7.5 + 4.0 * k, row_y, bottom, top_net, "cap", "c0")
-y = row_y + 23.0 + 0.73
+router.y = row_y + 23.0 + 0.73
 channel("c0", ["rfp", "rfn", "stage1n", "stage1p", "biasgate", "tailmid", "ibmid", "loadbiasmid"])
 
 # NMOS bias row: every device on biasgate, stacked mirrors at L 1u over 2u
-y += 2.3
-bias_row = {"y": y, "flip": False, "gate": "c1", "source": "c0", "rail": "vss"}
+router.y += 2.3
+bias_row = {"y": router.y, "flip": False, "gate": "c1", "source": "c0", "rail": "vss"}
 n2 = sequence([
     nmos(6, 2, 18, "biasgate", "outp"),
     nmos(6, 2, 10, "biasgate", "startp"),
@@ -184,14 +80,13 @@ n2 = sequence([
     nmos(6, 2, 10, "biasgate", "startn"),
     nmos(6, 2, 18, "biasgate", "outn"),
 ], bias_row)
-rows = [(bias_row, n2)]
-y += 6 + 0.9
+router.y += 6 + 0.9
 channel("c1", ["biasgate", "loadbias", "outp", "outn", "startp", "startn", "tail"])
 
 # input pair row
 # xm1p (A) and xm1n (B) in two-finger units, A B B A five times, with a dummy at each end
-y += 2.3
-pair_row = {"y": y, "flip": False, "gate": "c2", "source": "c1", "rail": "vss"}
+router.y += 2.3
+pair_row = {"y": router.y, "flip": False, "gate": "c2", "source": "c1", "rail": "vss"}
 pair = [nmos(12, 3, 2, "inp", "stage1n", "tail") if k % 4 in (0, 3) else nmos(12, 3, 2, "inn", "stage1p", "tail")
         for k in range(20)]
 dummy = nmos(12, 3, 2, dummy=True)
@@ -204,15 +99,14 @@ n1 = sequence([
     nmos(2, 0.13, 1, "startup", "stage1p", "startn", slot=1.6),
     nmos(1, 0.13, 1, "enb", "outn", drain_side="source", slot=1.6),
 ], pair_row)
-rows.append((pair_row, n1))
-y += 12 + 0.9
+router.y += 12 + 0.9
 channel("c2", ["inp", "inn", "startup", "enb", "en", "stage1n", "stage1p", "outp", "outn", "loadbias", "loadgate"])
 
 # PMOS row
 # First-stage loads in one line of single fingers, the centroid of each of the five groups on the centre line.
 # The five-finger groups need a free middle place, which a dummy fills.
-y += 10 + 0.6 + 0.3
-load_row = {"y": y, "flip": True, "gate": "c2", "source": "rail", "rail": "vdd"}
+router.y += 10 + 0.6 + 0.3
+load_row = {"y": router.y, "flip": True, "gate": "c2", "source": "rail", "rail": "vdd"}
 LOADS = {-11: "lfp", -2: "lfp", 2: "lfp", 5: "lfp", 6: "lfp", -9: "lfn", -6: "lfn", -5: "lfn", 9: "lfn", 11: "lfn",
          -10: "lcp", -3: "lcp", 3: "lcp", 10: "lcp", -8: "lcn", -4: "lcn", 4: "lcn", 8: "lcn",
          -7: "bp", -1: "bp", 1: "bp", 7: "bp", 0: "dummy"}
@@ -229,14 +123,13 @@ p1 = sequence([
     pmos(1, 0.13, 1, "en", "stage1p", slot=1.6),
     pmos(1, 0.13, 1, "en", "loadbias", slot=1.6),
 ], load_row)
-rows.append((load_row, p1))
-y += 1.97 + 0.5
+router.y += 1.97 + 0.5
 
 # CMFB
 # Its PMOS row hangs from a second vdd rail, its NMOS row stands on a vss rail, and its resistors close the stack.
 channel("c3", ["en", "enbc", "loadgate", "errorp", "errorn", "startup", "fold"])
-y += 10 + 0.6 + 0.3
-cmfb_prow = {"y": y, "flip": True, "gate": "c3", "source": "c4", "rail": "vdd"}
+router.y += 10 + 0.6 + 0.3
+cmfb_prow = {"y": router.y, "flip": True, "gate": "c3", "source": "c4", "rail": "vdd"}
 # stacked PMOS mirror, xmf1 (A) and xmf2 (B) A B B A in each half
 mirror_upper = [pmos(6, 1, 2, "errorp", "errorp", "errormid") if k in (0, 3) else pmos(6, 1, 2, "errorp", "fold", "foldmid")
                 for k in range(4)]
@@ -252,12 +145,11 @@ p2 = sequence([
     pmos(6, 1, 4, "errorn", "errorn"),
     pmos(1, 0.13, 1, "en", "errorn", slot=1.6),
 ], cmfb_prow)
-rows.append((cmfb_prow, p2))
-y += 1.97 + 0.5
+router.y += 1.97 + 0.5
 channel("c4", ["errormid", "foldmid", "tail1", "tail2", "tail1mid", "tail2mid", "ibmidc", "foldlow", "loadgatemid"])
 
-y += 2.3
-cmfb_nrow = {"y": y, "flip": False, "gate": "c5", "source": "c4", "rail": "vss"}
+router.y += 2.3
+cmfb_nrow = {"y": router.y, "flip": False, "gate": "c5", "source": "c4", "rail": "vss"}
 # split tails, error pair and fold mirrors, each pair interleaved A B B A with the first device as A
 ABBA = (0, 3, 4, 7)
 tails_upper = [nmos(6, 1, 4, "biasgatec", "tail1", "tail1mid", drain_side="source") if k in ABBA
@@ -283,13 +175,12 @@ n3 = sequence([
     nmos(10, 1, 2, dummy=True), *error_pair, nmos(10, 1, 2, dummy=True),
     *fold_upper, *fold_lower,
 ], cmfb_nrow)
-rows.append((cmfb_nrow, n3))
-y += 10 + 0.9
+router.y += 10 + 0.9
 channel("c5", ["en", "enbc", "startup", "fold", "loadgate", "errorp", "errorn", "refbottom", "outcm", "biasgatec",
                "ref", "fbp", "fbn", "vdd", "ib_cmfb", "tail1", "tail2"])
 
 # CMFB resistors, even unit counts so both ends face the channel below
-row_y = y + 0.73
+row_y = router.y + 0.73
 x = -80.0
 for units, l, bottom, top_net in [(2, 47.5, "fbp", "outcm"), (2, 47.5, "fbn", "outcm"), (2, 14.5, "ib_cmfb", "biasgatec"),
                                   (2, 24.0, "tail1", "tail2"), (12, 47.5, "vdd", "ref"), (12, 47.5, "ref", "refbottom")]:
@@ -302,23 +193,18 @@ place("cmim", {"w": f"{LEAD}u", "l": f"{LEAD}u"}, lead_x, lead_y)
 rect("TopMetal1", lead_x + LEAD - 1.0, lead_y + 2.0, lead_x + LEAD + 4.0, lead_y + 5.0)
 via(lead_x + LEAD + 2.5, lead_y + 3.5, "Metal4", "TopMetal1")
 via(lead_x + 2.0, lead_y - 0.3, "Metal4", "Metal5")
-y = row_y + 47.5 + 0.73
+router.y = row_y + 47.5 + 0.73
 
 # rails and well
 SPINE = {"vss": -200.0, "vdd": 200.0}
-SPINE_TAPS = [("vdd", "c5")]
+rows = router.rows
+router.rails(SPINE)
 for row, (x1, x2) in rows:
-    s = -1 if row["flip"] else 1
-    rail = row["y"] - s * 1.97 if s > 0 else row["y"] + 0.97
-    tap("ptap1" if row["rail"] == "vss" else "ntap1", x1, x2, rail)
-    edge = SPINE[row["rail"]]
-    rect("Metal1", min(edge, x1), rail + 0.03, max(edge, x2), rail + 0.97)
-    via(edge, rail + 0.5, "Metal1", "Metal2", 2)
     if row["rail"] == "vdd":
-        rect("NWell", x1 - 1.0, row["y"] - 10 - 1.0, x2 + 1.0, rail + 1.5)
+        rect("NWell", x1 - 1.0, row["y"] - 10 - 1.0, x2 + 1.0, row["y"] + 0.97 + 1.5)
 for net, edge in SPINE.items():
     ends = [row["y"] + (-1.47 if not row["flip"] else 1.47) for row, _ in rows if row["rail"] == net]
-    ends += [tracks[channel_name][tap_net] for tap_net, channel_name in SPINE_TAPS if tap_net == net]
+    ends += [tracks["c5"]["vdd"]] if net == "vdd" else []
     wire("Metal2", edge, min(ends), edge, max(ends), 2.0)
 
 # links between channels, and from the capacitor plates
@@ -351,43 +237,20 @@ LINKS = [
 ]
 
 
-# routing: M2 drops from every access point to its net's M3 track, M4 links between tracks
-spans = {}
-for net, points in access.items():
-    for channel_name, x, y_point, metal in points:
-        y_track = tracks[channel_name][net]
-        if metal == "Metal1":
-            via(x, y_point, "Metal1", "Metal2")
-        wire("Metal2", x, y_point, x, y_track)
-        if all(abs(x - other) > 0.45 for other in spans.get((channel_name, net), [])):
-            via(x, y_track, "Metal2", "Metal3")
-        spans.setdefault((channel_name, net), []).append(x)
+# routing
+router.drop()
 for net, x, y_from, channels in LINKS:
-    ys = [tracks[c][net] for c in channels] + ([y_from] if y_from is not None else [])
-    wire("Metal4", x, min(ys), x, max(ys))
-    for c in channels:
-        via(x, tracks[c][net], "Metal3", "Metal4")
-        spans.setdefault((c, net), []).append(x)
-for net, channel_name in SPINE_TAPS:
-    via(SPINE[net], tracks[channel_name][net], "Metal2", "Metal3")
-    spans.setdefault((channel_name, net), []).append(SPINE[net])
-for (channel_name, net), xs in spans.items():
-    y_track = tracks[channel_name][net]
-    wire("Metal3", min(xs), y_track, max(xs), y_track)
-    xs = sorted(xs)
-    for a, b in zip(xs, xs[1:]):
-        if b - a < 0.7:
-            rect("Metal2", a - 0.2, y_track - 0.2, b + 0.2, y_track + 0.2)
-            rect("Metal3", a - 0.2, y_track - 0.2, b + 0.2, y_track + 0.2)
+    router.link(net, x, channels, y_from)
+router.tap("vdd", "c5", SPINE["vdd"])
+router.draw_tracks()
+spans = router.spans
 
 # port labels
 PORTS = {"inp": "c2", "inn": "c2", "outp": "c1", "outn": "c1", "fbp": "cap", "fbn": "cap", "ib_ota": "cap", "en": "c2", "ib_cmfb": "c5"}
-
-
 for net, channel_name in PORTS.items():
-    pin(net, "Metal3", min(spans[(channel_name, net)]), tracks[channel_name][net])
+    drawing.pin(net, "Metal3", min(spans[(channel_name, net)]), tracks[channel_name][net])
 for net, edge in SPINE.items():
     ends = [row["y"] for row, _ in rows if row["rail"] == net]
-    pin(net, "Metal2", edge, min(ends) + (-1.47 if net == "vss" else 1.47), 0.5)
+    drawing.pin(net, "Metal2", edge, min(ends) + (-1.47 if net == "vss" else 1.47), 0.5)
 
 drawing.save(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds", sys.argv[2] if len(sys.argv) > 2 else None)

@@ -1,147 +1,38 @@
 # ORIT offset DAC layout: unit array, steering switches, gate-line filter and start-up timer
 import sys
 
-from kit import Drawing
+from kit import Drawing, Router, nmos, pmos, slot_width
 
 drawing = Drawing("dac")
 rect, via, wire = drawing.rect, drawing.via, drawing.wire
-
-# Every device terminal ends in an access point that drops on M2 to its net's M3 track in the
-# channel beside its row; M4 verticals join the tracks of one net in different channels.
-access = {}
+router = Router(drawing)
+channel, sequence, terminal, tracks, rows = router.channel, router.sequence, router.terminal, router.tracks, router.rows
 links = []
-tracks = {}
-y = 0.0
-
-
-def terminal(net, channel_name, x, y_point, metal="Metal1"):
-    access.setdefault(net, []).append((channel_name, x, y_point, metal))
 
 
 def link(net, x, channels, y_from=None):
     links.append((net, x, channels, y_from))
 
 
-def channel(name, nets):
-    global y
-    tracks[name] = {net: y + 0.5 + i * 0.8 for i, net in enumerate(nets)}
-    y += len(nets) * 0.8 + 0.6
-
-
-def strips(cell, name):
-    """Left and right edges of a PCell's shapes on one layer, in x order."""
-    return sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3)) for s in cell.shapes(drawing.layer[name]).each()})
-
-
-def footprint(wf, l, ng):
-    """Width of a device's diffusion; 0.15 um devices have 0.3 um contact pads at both ends."""
-    return ng * (l + 0.38) + 0.3 if wf >= 0.3 else l + 0.74
-
-
-def mos(kind, wf, l, ng, x, row, gate="", drain="", source="", drain_side="gate", slot=None, dummy=False, tied=False):
-    """One multi-finger device in a slot starting at x, with gate, source and drain bars across the slot.
-
-    dummy ties every terminal to the row's rail; tied puts only source and drain there (a MOS capacitor).
-    """
-    width = footprint(wf, l, ng)
-    slot = max(slot or 0, width + 1.0)
-    y0, flip = row["y"], row["flip"]
-    s = -1 if flip else 1
-    x0 = round(x + (slot - width) / 2, 3)
-    cell = drawing.place(kind, {"w": f"{wf * ng:.3f}u", "l": f"{l:.3f}u", "ng": ng}, x0, y0, flip)
-    gates = [(x0 + a, x0 + b) for a, b in strips(cell, "GatPoly")]
-    diffusions = [(x0 + a, x0 + b) for a, b in strips(cell, "Metal1")]
-    bar_left, bar_right = x + 0.15, x + slot - 0.15
-
-    # The narrowest devices have 0.3 um contact pads, so their bars are placed as for 0.3 um.
-    height = max(wf, 0.3)
-
-    # gate bar
-    for left, right in gates:
-        rect("GatPoly", left, y0 + s * wf, right, y0 + s * (height + 0.6))
-    poly_left = min(gates[0][0], (gates[0][0] + gates[0][1]) / 2 - 0.25)
-    poly_right = max(gates[-1][1], (gates[-1][0] + gates[-1][1]) / 2 + 0.25)
-    rect("GatPoly", poly_left, y0 + s * (height + 0.3), poly_right, y0 + s * (height + 0.6))
-    contacts = int((poly_right - poly_left - 0.14 - 0.16) // 0.34) + 1
-    start = (poly_left + poly_right) / 2 - ((contacts - 1) * 0.34 + 0.16) / 2
-    for k in range(contacts):
-        rect("Cont", start + k * 0.34, y0 + s * (height + 0.37), start + k * 0.34 + 0.16, y0 + s * (height + 0.53))
-    rect("Metal1", bar_left, y0 + s * (height + 0.32), bar_right, y0 + s * (height + 0.58))
-
-    # source bar
-    # The strips start 0.1 um inside the diffusion, because a 0.15 um device's contact strip
-    # begins 0.02 um above its pad edge.
-    for left, right in diffusions[0::2]:
-        rect("Metal1", left, y0 + s * 0.1, right, y0 - s * 0.6)
-    rect("Metal1", bar_left, y0 - s * 0.34, bar_right, y0 - s * 0.6)
-
-    # drain bar
-    if dummy or tied:
-        for left, right in diffusions[1::2]:
-            rect("Metal1", left, y0 + s * 0.1, right, y0 - s * 0.6)
-    else:
-        for left, right in diffusions[1::2]:
-            xc = (left + right) / 2
-            rect("Metal1", xc - 0.105, y0 + s * (height / 2 - 0.225), xc + 0.105, y0 + s * (height / 2 + 0.225))
-            rect("Via1", xc - 0.095, y0 + s * (height / 2 - 0.095), xc + 0.095, y0 + s * (height / 2 + 0.095))
-        rect("Metal2", bar_left, y0 + s * (height / 2 - 0.15), bar_right, y0 + s * (height / 2 + 0.15))
-        terminal(drain, row["gate"] if drain_side == "gate" else row["source"], x + slot - 0.45, y0 + s * height / 2, "Metal2")
-
-    if dummy:
-        rect("Metal1", x + 0.1, y0 - s * 0.6, x + 0.3, y0 + s * (height + 0.58))
-    else:
-        terminal(gate, row["gate"], x + 0.45, y0 + s * (height + 0.45))
-    if dummy or tied or source == row["rail"]:
-        rect("Metal1", bar_left, y0 - s * 0.34, bar_right, y0 - s * 1.0)
-    else:
-        terminal(source, row["source"], x + 0.45, y0 - s * 0.47)
-    return x + slot
-
-
-def nmos(wf, l, ng, g="", d="", s="vss", **extra):
-    return dict(kind="nmos", wf=wf, l=l, ng=ng, gate=g, drain=d, source=s, **extra)
-
-
-def pmos(wf, l, ng, g="", d="", s="vdd", **extra):
-    return dict(kind="pmos", wf=wf, l=l, ng=ng, gate=g, drain=d, source=s, **extra)
-
-
-def sequence(devices, row, x):
-    """Devices side by side from x; returns the row's extent."""
-    start = x
-    for device in devices:
-        device = dict(device)
-        kind, wf, l, ng = device.pop("kind"), device.pop("wf"), device.pop("l"), device.pop("ng")
-        x = mos(kind, wf, l, ng, x, row, **device)
-    return start, x
-
-
 def slots(devices):
-    return sum(max(d.get("slot", 0), footprint(d["wf"], d["l"], d["ng"]) + 1.0) for d in devices)
-
-
-rows = []
+    return sum(slot_width(d) for d in devices)
 
 
 def row_up(devices, rail, gate, source, x=None):
     """A row standing on its rail, with its gate channel above."""
-    global y
-    y += 2.3
-    row = {"y": y, "flip": False, "gate": gate, "source": source, "rail": rail}
-    extent = sequence(devices, row, -slots(devices) / 2 if x is None else x)
-    rows.append((row, extent))
-    y += max(max(d["wf"], 0.3) for d in devices) + 0.9
+    router.y += 2.3
+    row = {"y": router.y, "flip": False, "gate": gate, "source": source, "rail": rail}
+    extent = sequence(devices, row, x)
+    router.y += max(max(d["wf"], 0.3) for d in devices) + 0.9
     return extent
 
 
 def row_down(devices, rail, gate, source, x=None):
     """A row hanging from its rail, with its gate channel below."""
-    global y
-    y += max(max(d["wf"], 0.3) for d in devices) + 0.6 + 0.3
-    row = {"y": y, "flip": True, "gate": gate, "source": source, "rail": rail}
-    extent = sequence(devices, row, -slots(devices) / 2 if x is None else x)
-    rows.append((row, extent))
-    y += 1.97 + 0.5
+    router.y += max(max(d["wf"], 0.3) for d in devices) + 0.6 + 0.3
+    row = {"y": router.y, "flip": True, "gate": gate, "source": source, "rail": rail}
+    extent = sequence(devices, row, x)
+    router.y += 1.97 + 0.5
     return extent
 
 
@@ -168,7 +59,7 @@ for top_net, bottom_net, side in CAPS:
     cap_taps += [(top_net, top_x), (bottom_net, bottom_x)]
     x += side + 1.2 + GAP
 
-y = tap_y + 1.0
+router.y = tap_y + 1.0
 channel("f0", ["vdd", "line", "ib", "clear_mid"])
 
 # timer and filter switches
@@ -290,19 +181,13 @@ switches += [pmos(1, 0.13, 1, "cal_en_t", "drainhalf", "inp", drain_side="source
 bank = inverters_p + switches
 bank_left = -slots(bank) / 2
 bank_extent = row_up(bank, "vdd", "g", "s0", x=bank_left)
-switch_top = y - 0.3
+switch_top = router.y - 0.3
 channel("g", [net for group in zip(*bits) for net in group])
 row_down(inverters_n, "vss", "g", None, x=bank_left)
 
 # rails, well and spines
 SPINE = {"vdd": -70.0, "vss": -72.5}
-for row, (x1, x2) in rows:
-    s = -1 if row["flip"] else 1
-    rail = row["y"] - s * 1.97 if s > 0 else row["y"] + 0.97
-    drawing.tap("ptap1" if row["rail"] == "vss" else "ntap1", x1, x2, rail)
-    edge = SPINE[row["rail"]]
-    rect("Metal1", min(edge, x1), rail + 0.03, max(edge, x2), rail + 0.97)
-    via(edge, rail + 0.5, "Metal1", "Metal2", 2)
+router.rails(SPINE)
 well_left = min(left, bank_extent[0], far_p_extent[0]) - 1.5
 well_right = max(-left, bank_extent[1], far_p_extent[1]) + 1.5
 rect("NWell", well_left, far_p_bottom - 0.5, well_right, switch_top + 0.5)
@@ -326,29 +211,17 @@ link("cal_en", well_left - 2.0, ["g", "f1"])
 for net, x in cap_taps:
     link(net, x, ["f1" if net == "kick" else "f0"], tap_y)
 
-# routing: M2 drops from every access point to its net's M3 track, M4 links between tracks
-spans = {}
-for net, points in access.items():
-    for channel_name, x, y_point, metal in points:
-        y_track = tracks[channel_name][net]
-        if metal == "Metal1":
-            via(x, y_point, "Metal1", "Metal2")
-        wire("Metal2", x, y_point, x, y_track)
-        if all(abs(x - other) > 0.45 for other in spans.get((channel_name, net), [])):
-            via(x, y_track, "Metal2", "Metal3")
-        spans.setdefault((channel_name, net), []).append(x)
+# routing
+# No Metal4 vertical may cross another net's within 1 um.
+router.drop()
 verticals = []
 for net, x, channels, y_from in links:
-    ys = [tracks[c][net] for c in channels] + ([y_from] if y_from is not None else [])
-    for other, x_other, low, high in verticals:
-        assert other == net or abs(x - x_other) > 1.0 or min(ys) > high or max(ys) < low, (net, other)
-    verticals.append((net, x, min(ys), max(ys)))
-    wire("Metal4", x, min(ys), x, max(ys))
-    for c in channels:
-        via(x, tracks[c][net], "Metal3", "Metal4")
-        spans.setdefault((c, net), []).append(x)
-via(SPINE["vdd"], tracks["f0"]["vdd"], "Metal2", "Metal3")
-spans[("f0", "vdd")].append(SPINE["vdd"])
+    low, high = router.link(net, x, channels, y_from)
+    for other, x_other, other_low, other_high in verticals:
+        assert other == net or abs(x - x_other) > 1.0 or low > other_high or high < other_low, (net, other)
+    verticals.append((net, x, low, high))
+router.tap("vdd", "f0", SPINE["vdd"])
+spans = router.spans
 
 # inp's twin stub shares inn's track, mirrored
 spans[("u3", "inp")] = [-x for x in spans[("u3", "inn")]]
@@ -366,14 +239,7 @@ for net in ("shield_low", "shield_high"):
     via(SPINE["vdd"], tracks["s0"][net], "Metal2", "Metal3")
     spans[("s0", net)] = [SPINE["vdd"], EDGE_RIGHT]
 
-for (channel_name, net), xs in spans.items():
-    y_track = tracks[channel_name][net]
-    wire("Metal3", min(xs), y_track, max(xs), y_track)
-    xs = sorted(xs)
-    for a, b in zip(xs, xs[1:]):
-        if b - a < 0.7:
-            rect("Metal2", a - 0.2, y_track - 0.2, b + 0.2, y_track + 0.2)
-            rect("Metal3", a - 0.2, y_track - 0.2, b + 0.2, y_track + 0.2)
+router.draw_tracks()
 
 for net, channel_name in INPUTS.items():
     drawing.pin(net, "Metal3", EDGE_LEFT, tracks[channel_name][net])
