@@ -3,9 +3,11 @@
 The devices are read from signoff's netlist of the four blocks, so drawn blocks are listed
 under their extracted names with their nets. Each device's margin is |vds| - |vdss| from the
 operating point. Devices of L 0.3 um or more that carry 100 nA or more are meant to be
-saturated; the shorter ones are switches and logic, and the rest are off or dummies. The lower
-device of a stacked mirror, whose drain is the source of a device on the same gate, works in
-triode by design. The full list goes to headroom.csv in the run folder.
+saturated; the shorter ones are switches and logic, and the rest are off or dummies. A
+diode-connected device is saturated by its connection, the lower device of a stacked mirror,
+whose drain is the source of a device on the same gate, works in triode by design, and so does
+the CMFB's start-up detector, which pulls its output to a rail. The full list goes to
+headroom.csv in the run folder.
 """
 
 import csv
@@ -20,6 +22,8 @@ from benches.lib import compose  # noqa: E402
 from measure import waveform as wf  # noqa: E402
 
 BLOCKS = {"core": "xcore", "dac": "xdac", "bias": "xbias", "comparator": "xcomparator"}
+# (block, drain, gate) of devices that work as a switch at the settled operating point
+PULLS = {("core", "startup", "xcmfb_outcm"): "start-up detector, on"}
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 ANALOG_LENGTH = 0.3e-6
 CONDUCTING = 100e-9
@@ -110,6 +114,10 @@ def main():
             role = "switch or logic"
         elif abs(ids) < CONDUCTING:
             role = "off or dummy"
+        elif (block, drain, gate) in PULLS or (block, source, gate) in PULLS:
+            role = PULLS.get((block, drain, gate)) or PULLS[(block, source, gate)]
+        elif gate in (drain, source):
+            role = "diode-connected"
         elif key in stacked:
             role = "stack, lower device"
         else:

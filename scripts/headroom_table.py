@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 CORNERS = ["ss_cold", "ff_hot"]
-ORDER = {"saturated": 0, "stack, lower device": 1, "switch or logic": 2, "off or dummy": 3}
+ORDER = {"saturated": 0, "diode-connected": 1, "stack, lower device": 2, "start-up detector, on": 3,
+         "switch or logic": 4, "off or dummy": 5}
 TIGHT_MV = 50.0
 
 
@@ -68,8 +69,9 @@ def main():
             "extractions. The margin is |Vds| − |Vdsat| at the operating point, after done, with the",
             "comparator idle. Drawn blocks list their devices by the extraction's names, so the nets say",
             "which device each is. A device of L 0.3 µm or more that carries 100 nA or more is meant to",
-            "be saturated, except the lower device of a stacked mirror, which works in triode by design;",
-            "shorter devices are switches and logic, and the rest are off or dummies.", ""]
+            "be saturated. A diode-connected device is saturated by its connection, and the lower device",
+            "of a stacked mirror and the CMFB's start-up detector work in triode by design. Shorter",
+            "devices are switches and logic, and the rest are off or dummies.", ""]
     found = tight(records)
     if found:
         text += [f"Saturated devices under {TIGHT_MV:.0f} mV:", ""] + [f"- {item}" for item in found] + [""]
