@@ -5,7 +5,10 @@ The plan was reviewed before design work against the specification alone, and ag
 by a second reading of the plan (findings 1 to 9). The first cut was reviewed by reading its
 netlists and by short single-corner runs (10 to 14). The changes that followed were reviewed
 by reading, against the specification and the revised plan alone, with hand arithmetic and no
-simulation (15 to 18). Each finding below is kept with the run that now covers it.
+simulation (15 to 18). The finished channel was reviewed by reading and single-corner runs
+(19), and the plan for drawing the remaining blocks by reading and hand arithmetic (22 and
+23; 20, 21 and 24 concern the channel drawn as one cell and the I/Q pair, which are not built
+yet). Each finding below is kept with the run that now covers it.
 Severity is fatal (the channel misses a row outright), serious (a row is at risk or a check
 would mislead) or minor.
 
@@ -166,6 +169,39 @@ would mislead) or minor.
      - serious
      - The error amplifier keeps a smaller degeneration with a lead capacitor (finding 10).
      - ``cm_phase_margin`` at every corner.
+   * - 19
+     - A short en-low pulse restarts the analog blocks but not the search: en low from 3.6 to
+       3.9 us at tt, between two rising clk edges, ends the search on code 32 with 51.6 mV,
+       and done still rises.
+     - serious
+     - en low clears orit_cal's synchroniser and search asynchronously, and the clear is
+       released through the synchroniser, so any en-low pulse aborts the search and a full
+       search follows the next rise (doc/notes/enable-glitch.md).
+     - Icarus bench cases with 1, 300 and 800 ns pulses during the search and after done
+       (``logic_bench``); ``enable_glitch_time`` and ``enable_glitch_residual`` (bench
+       ``glitch``, a 0.3 us pulse in the search) at every corner.
+   * - 22
+     - Device probes break once the bias block, DAC and comparator are drawn: the same-draw
+       check reads ``@n.xdut.xbias.xmeninvn`` and ``@n.xdut.xcomparator.xmin1``, dac_dc the
+       units' vdss and noise_codes the filter resistor's noise, all renamed by the extraction.
+     - serious
+     - The command benches add the same-draw probes to each deck they compose, finding the
+       early and late devices in the netlist by their nets (benches/lib/compose.py); dac_dc
+       prints no device parameter, and noise_codes checks the noise of a resistor of the
+       filter's geometry on its own. The headroom and noise-breakdown benches list devices
+       from the netlist as well.
+     - Every sampled bench giving all its values with all four blocks extracted
+       (``cal_yield``, ``agreement``); tests/test_compose.py.
+   * - 23
+     - The planted circuit faults stop reaching what is simulated: the DAC and comparator
+       patches edited cells/dac.spice and cells/comparator.spice, which the channel no longer
+       simulates once those blocks come from their extractions.
+     - serious
+     - Both slips now live in the layout scripts, where LVS does not see them: bit 5's units
+       drawn 1.19 um wide instead of 1.2 um, and the comparator's xn strap drawn the long way
+       round. The comparator's moves the trip point that the model takes.
+     - faults check: ``dac_carry_dnl_systematic`` (signoff/dac.toml), ``residual_model``
+       and ``comparator_trip_offset`` (signoff/orit.toml and signoff/comparator.toml).
 
 The review of the changes also worked these cases through and found them holding: the loop
 break at the split core pins opens the Rf and Cf path and the CM sense once each and keeps the

@@ -93,14 +93,19 @@ nominal sample at ss_cold gave 0.08508 mV with cal_en high and 0.08511 mV with i
 
 ## Fault
 
-tests/faults/cmp_input_unequal_widths.patch draws the comparator's inn input device with 6
-fingers instead of 8. On the nominal sample it moves the trip point from 0.02 to -10.7 mV at
-ss_cold and from 0.2 to -18.4 mV at ss_hot (trip bench, `signoff sim` at each corner on a copy
-of the cells with the patch). The model takes that figure from the comparator, and cal_yield
-then ends on code 19 at ss_cold with a residual of -13.3 mV, and on code 18 at ss_hot with
--19.2 mV, which fails the 15 mV bound, so residual_model fails at ss_hot. Four fingers against
-eight moved the trip point out of the trip bench's search range at ss_hot, which stops the
-bench rather than failing the row, so it was not used.
+tests/faults/cmp_xn_strap_detour.patch draws the comparator's xn strap on Metal2 round the
+left of the cell instead of straight down its Metal4 link column. LVS still matches, but xn
+carries about 5 fF more than xp, and the comparator alone trips at -13.7 mV at ss_cold and
+-25.5 mV at ss_hot instead of within 0.05 mV (signoff/comparator.toml's bench, on a copy of the
+tree with the patch, doc/notes/comparator-layout.md). The fault's build redraws and
+re-extracts the comparator, so the channel simulates the slip. In cal_yield on the nominal
+sample at ss_hot (`signoff sim signoff/orit.toml cal_yield --corner ss_hot --samples 0` on such
+a copy) the trip bench found -26.4 mV, and the model ended on code 17 with -24.6 mV, which
+fails the 15 mV bound. The same slip fails the comparator's own trip-offset row.
+
+An earlier fault drew the comparator's inn input device with 6 fingers instead of 8 in
+cells/comparator.spice. It stopped reaching the simulated netlist once the comparator was
+simulated from its extraction, and LVS would see it, so it was replaced.
 
 signoff gives each planted fault an equal share of its jobs and runs the faults after the
 rows. This fault reruns all 80 cal_yield samples, so the Makefile runs signoff with three jobs
