@@ -24,7 +24,7 @@ Z_95 = 1.959963984540054
 def vector(values):
     return np.array(
         [values["midscale_mv"], values["own_offset_mv"], *values["bit_mv"], values["search_level_mv"],
-         values["first_level_mv"], *values["unsettled"], values["trip_mv"], values["noise_mv"]]
+         values["first_level_mv"], *values["unsettled"], values["trip_mv"], values["noise_mv"], values["search_gain"]]
     )
 
 
@@ -40,6 +40,7 @@ def channel_of(row, unsettled_count):
         unsettled=list(rest[2 : 2 + unsettled_count]),
         trip_mv=rest[2 + unsettled_count],
         noise_mv=max(rest[3 + unsettled_count], 0.0),
+        search_gain=rest[4 + unsettled_count],
     )
 
 

@@ -30,6 +30,9 @@ class Channel:
     # rms output noise at a strobe, from .noise
     noise_mv: float = 0.0
     source_ua: float = SOURCE_OFFSET_UA
+    # code steps during the search over the same steps after done; the DAC's gate-line bypass
+    # is closed while cal_en is high, so its units then run a few tenths of a percent higher
+    search_gain: float = 1.0
 
     def transimpedance_kohm(self):
         """Zt = 2Rf at DC, from the output that the 5 uA source makes at code 32."""
@@ -56,18 +59,20 @@ class Channel:
 
         codes[0] is mid-scale, set when cal_en rose. The first strobe is what the step bench saw
         there. Later strobes sit at the settled search level of their code, less the part of
-        every earlier code step that has not settled yet:
-            v_i = V(c_i) - s - sum over j <= i of (V(c_j) - V(c_j-1)) * u(i - j)
+        every earlier code step that has not settled yet, with every code step scaled by the
+        search gain g:
+            v_i = S + g (V(c_i) - V(32)) - g sum over j <= i of (V(c_j) - V(c_j-1)) u(i - j)
+        where S is the search level at code 32.
         """
         i = len(codes) - 1
         if i == 0:
             return self.first_level_mv
-        level = self.search_level_mv + self.output_mv(codes[i]) - self.output_mv(MIDSCALE)
+        change = self.output_mv(codes[i]) - self.output_mv(MIDSCALE)
         for j in range(1, i + 1):
             age = i - j
             if age < len(self.unsettled):
-                level -= (self.output_mv(codes[j]) - self.output_mv(codes[j - 1])) * self.unsettled[age]
-        return level
+                change -= (self.output_mv(codes[j]) - self.output_mv(codes[j - 1])) * self.unsettled[age]
+        return self.search_level_mv + self.search_gain * change
 
 
 def bit_of(code, k):

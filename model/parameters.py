@@ -5,7 +5,9 @@ import math
 from model.channel import BITS, Channel
 
 PRECAL = ["offset_mv", "own_offset_mv", "output_noise_mv"] + [f"step{k}_mv" for k in range(BITS)]
-STEP = ["first_level_mv", "search_level_mv", "unsettled0", "unsettled1"]
+STEP = ["first_level_mv", "search_level_mv", "step_mv", "unsettled0", "unsettled1"]
+# the step bench's code step during the search
+STEP_FROM, STEP_TO = 32, 16
 TRIP = ["trip_mv"]
 DEVICES = ["early_dvth_mv", "late_dvth_mv"]
 
@@ -24,7 +26,7 @@ def channel(precal, step, trip):
     need(precal, PRECAL, "precal")
     need(step, STEP, "step")
     need(trip, TRIP, "trip")
-    return Channel(
+    model = Channel(
         midscale_mv=precal["offset_mv"],
         own_offset_mv=precal["own_offset_mv"],
         bit_mv=[precal[f"step{k}_mv"] for k in range(BITS)],
@@ -34,6 +36,11 @@ def channel(precal, step, trip):
         trip_mv=trip["trip_mv"],
         noise_mv=precal["output_noise_mv"],
     )
+    after_done = model.output_mv(STEP_TO) - model.output_mv(STEP_FROM)
+    if after_done == 0 or step["step_mv"] / after_done <= 0:
+        raise ParameterError(f"the step bench's step of {step['step_mv']:g} mV does not match precal's {after_done:g} mV")
+    model.search_gain = step["step_mv"] / after_done
+    return model
 
 
 def same_draw(runs):
@@ -60,6 +67,7 @@ def as_dict(model):
         "unsettled": list(model.unsettled),
         "trip_mv": model.trip_mv,
         "noise_mv": model.noise_mv,
+        "search_gain": model.search_gain,
     }
 
 

@@ -82,7 +82,7 @@ def test_noise_is_reproducible_and_absent_without_a_generator():
 def figures():
     precal = {"offset_mv": 50.0, "own_offset_mv": 0.0, "output_noise_mv": 0.1}
     precal.update({f"step{k}_mv": 5.0 * (1 << k) for k in range(6)})
-    step = {"first_level_mv": 47.6, "search_level_mv": 47.5, "unsettled0": 0.02, "unsettled1": 0.0}
+    step = {"first_level_mv": 47.6, "search_level_mv": 47.5, "step_mv": -80.0, "unsettled0": 0.02, "unsettled1": 0.0}
     trip = {"trip_mv": 0.0}
     return precal, step, trip
 
@@ -91,6 +91,26 @@ def test_parameters_from_bench_figures():
     channel = parameters.channel(*figures())
     assert model.calibrate(channel).code == 22
     assert parameters.from_dict(parameters.as_dict(channel)) == channel
+
+
+def test_search_gain_from_the_step_bench():
+    precal, step, trip = figures()
+    step["step_mv"] = -80.4
+    channel = parameters.channel(precal, step, trip)
+    assert channel.search_gain == pytest.approx(1.005)
+    step["step_mv"] = 80.0
+    with pytest.raises(parameters.ParameterError):
+        parameters.channel(precal, step, trip)
+
+
+def test_search_gain_scales_the_code_steps_but_not_the_settled_output():
+    # 1% more DAC current while cal_en is high: the -80 mV step to code 16 is -80.8 mV at its strobe
+    channel = model.ideal(unsettled=[0.1])
+    channel.search_gain = 1.01
+    search = model.calibrate(channel)
+    assert search.levels_mv[0] == pytest.approx(47.5)
+    assert search.levels_mv[1] == pytest.approx(47.5 + 1.01 * (-80.0 + 8.0))
+    assert channel.output_mv(16) == pytest.approx(-30.0)
 
 
 def test_a_missing_figure_fails():

@@ -21,10 +21,13 @@ search, S(32), from the step bench, and prints V(32) - S(32) as search_shift_mv.
 the search, with codes c_0 = 32, c_1, ..., c_i set at the rising edges before each strobe,
 
     v_0 = the first strobe's level in the step bench
-    v_i = S(32) + V(c_i) - V(32) - sum over j = 1..i of (V(c_j) - V(c_j-1)) * u(i - j)
+    v_i = S(32) + g * (V(c_i) - V(32) - sum over j = 1..i of (V(c_j) - V(c_j-1)) * u(i - j))
 
 where u(0) and u(1) are the shares of a code step still unsettled 0.5 µs and 1.5 µs after it,
-from the step bench; later ones are taken as zero (u(1) is about 2e-5). The comparator decides
+from the step bench; later ones are taken as zero (u(1) is about 2e-5). g is the search gain,
+the step bench's code step from 32 to 16 during the search over V(16) - V(32) after done: the
+DAC's gate-line bypass is closed while cal_en is high, so its units run 0.2% (ss_cold) to 0.35%
+(ss_hot) higher then. The comparator decides
 high when v_i lies above its trip point, the output level at which cmp flips as the trip bench
 finds it with the channel's own clock, cal_en and a code step before each strobe. The search is
 orit_cal's: a strobe that decides high clears the trial bit at the next edge, and the next lower
@@ -90,6 +93,22 @@ core. The DC sweep before it had converged on every sample, with cal_en low. The
 runs with cal_en low, after done's state. At code 32 the gate line's noise nearly cancels: the
 nominal sample at ss_cold gave 0.08508 mV with cal_en high and 0.08511 mV with it low
 (`signoff sim` of precal at ss_cold, both versions).
+
+### Search gain
+
+The first CI run with all four blocks extracted (`.ci/run` on a clean clone of commit 6713097)
+failed model_agreement at ss_hot sample 2: the model ended on code 21 with -2.16 mV and the
+transistors on code 22 with +2.92 mV, 5.08 mV apart against 5 mV. Reading the six agreement
+samples' records, the model's strobe levels from the second strobe on were 0.18 to 0.29 mV
+above the transient's at ss_hot and 0.11 to 0.12 mV above at ss_cold, and at code 22 the model
+put sample 2's strobe 0.07 mV above the trip point where the transient was 0.12 mV below it.
+The model took every code step from precal, after done, while during the search the gate-line
+bypass is closed and the units run higher by the shift in doc/notes/dac-gate-line-noise.md; the
+step bench's 32 to 16 step was larger than precal's by 0.35% at ss_hot and 0.19% at ss_cold.
+The model now scales the code steps during the search by that ratio (g above). On the same six
+samples' records, which are the ones that showed the failure and so are not held out, the
+model's strobe levels then lie within 0.04 mV of the transient's and every sample ends on the
+transistors' code, 0.16 to 0.24 mV apart.
 
 ## Fault
 
