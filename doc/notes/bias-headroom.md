@@ -128,3 +128,7 @@ rerun for this change.
 The output compliance sweeps of the earlier bias compliance note were made with older sizes and
 were not repeated. In the channel runs above, the ib_ota and ib_cmfb cascodes keep 188 mV or
 more and the ib_dac cascode 98 mV or more at every corner.
+
+The channel's headroom table (doc/notes/channel-headroom.md, `make headroom`) gives the same
+margins from the bias block's extraction inside the channel: at ff_hot, xmnrefc at −134 mV
+and the PMOS mirrors, the PMOS reference cascode and xmnref at 16 to 18 mV.

@@ -73,3 +73,6 @@ sample draws different values than before, so every sampled figure moved within 
 - `signoff sim signoff/orit.toml loop --corner ff_hot` with m: the figures of Magic's netlist.
 - `.ci/run` on a clean clone of commit 60cdd30 (m): green in 14.4 minutes (106 CPU minutes),
   rows 525 s, faults 282 s.
+- `.ci/run` on a clean clone of commit d184859, with the DAC, comparator and bias block drawn
+  and simulated from their merged extractions as well: green in 15.0 minutes. The DAC merges
+  244 fingers into 66 devices, the comparator 72 into 37 and the bias block 152 into 22.
