@@ -11,10 +11,13 @@ rppd units per side, and Cf four 5 pF cap_cmim units per side with the top plate
 The CMFB senses the outputs through two 50 kΩ rppd, compares the sense with a VDD/2 rppd divider
 in an NMOS pair with split tails and a 25 kΩ degeneration resistor bridged by a 2.9 pF lead capacitor, and folds the error current
 through PMOS and NMOS stacked mirrors onto a PMOS diode that is a replica of two load fingers.
-The tables below were made with the first cut's CMFB (37 kΩ, no lead capacitor) and its
-one-unit fixed-load reference. They come from the benches ac, loop, noise, startup and hd3, and from two private
-decks (an operating point, and the headroom check with ±40 µA of differential input), all run
-with signoff sim on the schematic at the five locked corners.
+The tables below come from the headroom and noise_breakdown benches on the channel with the
+core, DAC, comparator and bias block simulated from their merged extractions, run with
+`signoff sim signoff/orit.toml headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and
+`signoff sim signoff/orit.toml noise_breakdown --corner tt,ss_hot,ff_hot` in the clone of the
+CI run of commit d184859. Both hold the channel at the calibrated code (22 for headroom, 21
+for the noise figures) with the 5 µA source and the comparator idle. The extraction renames
+the core's devices, so each is named here by its nets.
 
 ## Ports
 
@@ -23,65 +26,57 @@ with signoff sim on the schematic at the five locked corners.
 | ota | inp inn outp outn loadgate startup ib en vdd vss |
 | cmfb | outp outn loadgate startup ib en vdd vss |
 | fbnet | inp inn outp outn vss |
-| core | inp inn outp outn ib_ota ib_cmfb en vdd vss |
+| core | inp inn outp outn fbp fbn ib_ota ib_cmfb en vdd vss |
 
 loadgate is the gate line of the CM-controlled load fingers (driven by the CMFB's diode) and
 startup is the start-up request from the CMFB's detector to the OTA's pull-downs. ib of each
-cell takes 10 µA into a stacked NMOS diode behind a series rppd, so the pin sits at 0.33 to
-0.55 V over the corners (0.40/0.33 V at ff_hot, 0.55/0.53 V at ss_cold for ib_ota/ib_cmfb).
+cell takes 10 µA into a stacked NMOS diode behind a series rppd. The core's outp and outn are
+the OTA's own outputs and fbp and fbn the feedback network and CM sense, joined one level up.
 
-## Stage outputs
+## Currents and margins
 
-Mixer offset of 5 µA applied, no signal. Output CM error is the mean of outp and outn minus
-VDD/2. The core's current excludes the 20 µA of bias inputs and the 31.5 µA DAC stand-ins.
+Current of one input device (gate inp) and of one second-stage PMOS (gate stage1n, drain
+outp), and the margin |Vds| − |Vdsat| of the input device and of the tightest other core
+device meant to be saturated (diode-connected devices, the lower halves of stacked mirrors and
+the CMFB's start-up detector left out, as in doc/notes/channel-headroom.md).
 
-| corner | stage1p (V) | stage1n (V) | outp (V) | outn (V) | CM error (V) | inp (V) | tail (V) | loadgate (V) | I pair (µA) | gm1 (mS) | I stage 2 (µA) | gm2 (mS) | core current (µA) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.705 | 0.699 | 0.574 | 0.524 | -0.051 | 0.628 | 0.346 | 0.546 | 89.8 | 1.61 | 232 | 2.68 | 722 |
-| ss_cold | 0.514 | 0.509 | 0.578 | 0.524 | +0.011 | 0.637 | 0.288 | 0.386 | 88.0 | 1.96 | 245 | 3.14 | 740 |
-| ss_hot | 0.588 | 0.581 | 0.562 | 0.508 | -0.005 | 0.624 | 0.354 | 0.381 | 89.8 | 1.20 | 222 | 2.16 | 703 |
-| ff_cold | 0.851 | 0.846 | 0.605 | 0.560 | -0.078 | 0.653 | 0.374 | 0.722 | 90.4 | 2.06 | 243 | 3.20 | 745 |
-| ff_hot | 0.930 | 0.924 | 0.601 | 0.556 | -0.082 | 0.651 | 0.452 | 0.726 | 91.8 | 1.25 | 222 | 2.24 | 712 |
+| corner | input device (µA) | its margin (mV) | second stage (µA) | tightest other core device |
+| --- | --- | --- | --- | --- |
+| tt | 91.2 | 188 | 230 | CMFB tail, 136 mV |
+| ss_cold | 88.5 | 115 | 239 | CMFB tails, 65 and 73 mV |
+| ss_hot | 91.0 | 29 | 219 | CMFB fold output (loadgate), −52 mV; CMFB error pair, 25 mV |
+| ff_cold | 92.3 | 324 | 243 | CMFB tail, 213 mV |
+| ff_hot | 94.8 | 239 | 225 | fixed loads, 70 mV |
 
-The core draws about 720 µA at tt, more than the 600 µA planned for OTA and CMFB: the tail is
-180 µA instead of 140 µA (noise at the hot corners), the sinks carry 240 µA because each output
-also takes 15.75 µA through Rf, and the CMFB uses 40 µA of tails plus a 20 µA fold branch.
-
-## Headroom
-
-Worst Vds − Vdsat over outp − outn = +0.4 V and −0.4 V, in mV. Diode-connected devices and the
-lower halves of the stacked mirrors (which run in triode by design) are left out.
-
-| corner | worst devices |
-| --- | --- |
-| tt | main tail 123, CMFB tail 128, sinks 178 |
-| ss_cold | CMFB tails 79 and 85, input pair 95, main tail 114 |
-| ss_hot | input pair 28, CMFB pair 52, main tail 63 |
-| ff_cold | CMFB tail 192, main tail 194, loads 213 |
-| ff_hot | loads 41 and 44, main tail 155 |
-
-At ss_cold, where the 50 mV rule applies, every device holds it. The input pair at ss_hot
-(28 mV) and the loads at ff_hot (41 mV) do not; see ota-headroom.md.
+The input pair at ss_hot keeps only 29 mV, as doc/notes/ota-headroom.md explains. The CMFB's
+fold output device, the upper device of the fold mirror into the PMOS diode that sets
+loadgate, is 52 mV into triode at ss_hot. It drives a diode, so its output resistance hardly
+matters there, and the CM loop's rows hold at that corner (CM phase margin 78.6°, output CM
+within 23 mV after start-up, CI run of d184859). The full device list at ss_cold and ff_hot
+is in doc/notes/channel-headroom.md.
 
 ## Noise breakdown at tt
 
-From the noise bench at 100 kHz (3.91 pA/√Hz in all, |Zt| = 9.82 kΩ), each device's
-output noise divided by |Zt|. The DAC stand-ins are noiseless.
+From the noise_breakdown bench at 100 kHz, code 21, 4.22 pA/√Hz in all: each device's
+output noise divided by |Zt|, as .noise does for the total. The devices add up to the total's
+power within 0.1%.
 
-| device | input-referred (pA/√Hz) | of which thermal / flicker / induced gate |
-| --- | --- | --- |
-| input pair, each side | 1.94 | 1.40 / 1.06 / 0.81 |
-| fixed loads, each side | 1.30 | 0.94 / 0.79 / 0.43 |
-| CM-controlled loads, each side | 1.14 | 0.83 / 0.69 / 0.38 |
-| Rf, each of four units | 0.65 | thermal |
-| second-stage PMOS, each side | 0.20 | |
-| sinks, each side | 0.08 | |
-| CMFB, bias and all others | under 0.03 each | |
+| device | input-referred (pA/√Hz) |
+| --- | --- |
+| input pair, each side | 1.93 |
+| fixed loads, each side | 1.30 and 1.28 |
+| CM-controlled loads, each side | 1.15 and 1.13 |
+| Rf, each of four units | 0.65 |
+| DAC units, bit 5 (32 units) | 1.09 |
+| DAC units, bits 4, 3, 2, 1, 0 | 0.78, 0.54, 0.39, 0.27, 0.19 |
+| DAC gate-line filter resistor | 0.44 |
+| second-stage PMOS, each side | 0.21 |
+| sinks, each side | 0.08 |
+| bias block, CMFB and all others | under 0.07 each |
 
-Without Rf the OTA gives 3.68 pA/√Hz, or about 6.1 nV/√Hz differential at the input with the
-noise gain of 6. At ss_hot the total is 5.16 pA/√Hz (OTA about 8.3 nV/√Hz), at ff_hot 5.19.
-With the DAC's 1 to 1.5 pA/√Hz added in quadrature the channel should land near 4.0 to 4.2 at tt
-and 5.3 to 5.4 at ss_hot. Three mismatch samples at ss_hot gave 5.18 to 5.43 pA/√Hz.
+By block, the core gives 3.90 pA/√Hz, the DAC 1.60, the bias block 0.10 and the comparator
+nothing measurable. At ss_hot the total is 5.41 pA/√Hz (core 5.15, DAC 1.64), and at ff_hot
+5.42 (core 5.15, DAC 1.70).
 
 ## Closed-loop −3 dB point at ss_hot
 
@@ -92,8 +87,8 @@ which gives β = 0.187 at +19°. The amplifier gives 30.7 at −90°, and the ou
 another 3°, so T = 5.7 at −73° and T/(1 + T) = 0.942 (−0.52 dB). RfCf costs −2.47 dB, which
 makes −2.99 dB against DC. At 100 kHz the closed loop already loses 0.30 dB (T is about 25 at
 −26°), so the point at 1.13 MHz is −2.7 dB against 100 kHz, and the hand estimate of the −3 dB
-point is about 1.18 MHz. The ac bench gives 1.127 MHz, which the input pair's capacitance and
-the second pole account for.
+point is about 1.18 MHz. The ac bench gives 1.129 MHz (CI run of d184859), which the input
+pair's capacitance and the second pole account for.
 
 ## Power-down
 
