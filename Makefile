@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/orit.sim.channel/spec/channel/tt
 
-.PHONY: all calibrate test pytest signoff gmid rtl layout extract yield headroom clean
+.PHONY: all calibrate test pytest signoff gmid rtl layout extract lef yield headroom clean
 
 all: calibrate
 
@@ -27,12 +27,15 @@ build/rtl/orit_cal.vvp: rtl/orit_cal.sv
 
 # block layouts and their pictures
 PYTHON_EXE ?= python3
-BLOCKS := core dac comparator bias
+BLOCKS := core dac comparator bias channel
 layout: $(BLOCKS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@ doc/plots/$*_layout.png
+
+# the channel places the four blocks' own GDS
+build/gds/channel.gds: build/gds/core.gds build/gds/dac.gds build/gds/comparator.gds build/gds/bias.gds
 
 # each block's netlist for simulation: Magic's extraction, parallel fingers merged
 extract: $(BLOCKS:%=build/extracted/%_merged.spice)
@@ -42,6 +45,13 @@ extract: $(BLOCKS:%=build/extracted/%_merged.spice)
 build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
 	signoff extract signoff/$*.toml $*
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
+# the channel's abstract for a digital top level, committed as lef/channel.lef
+lef: build/lef/channel.lef
+
+build/lef/%.lef: build/gds/%.gds layout/lef.py
+	mkdir -p build/lef
+	$(PYTHON_EXE) layout/lef.py $< $@
 
 # whole-channel calibration at typical
 calibrate: $(PYTHON) rtl extract
@@ -69,7 +79,7 @@ pytest: $(PYTHON)
 # every core busy through both phases; each ngspice run has one thread.
 SIGNOFF_JOBS ?= $(shell echo $$((3 * $$(nproc))))
 
-signoff: $(PYTHON) gmid rtl extract
+signoff: $(PYTHON) gmid rtl extract lef
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 	  signoff run -j $(SIGNOFF_JOBS) $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \

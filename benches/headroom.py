@@ -38,21 +38,44 @@ def length(text):
     return float(match.group(1)) * (1e-6 if match.group(2) else 1.0)
 
 
+def block_of(nets):
+    """The block of a device of the flat channel, from the prefix that its inner nets carry."""
+    for net in nets:
+        for block, instance in BLOCKS.items():
+            if net.startswith(instance + "_"):
+                return block
+    return None
+
+
 def devices(netlist):
-    """(block, instance, model, drain, gate, source, W, L, m) of every MOS device in the four blocks."""
-    found, block = [], None
+    """(block, instance, model, drain, gate, source, W, L, m, probe path) of every MOS device of the four blocks.
+
+    In the flat channel the blocks are told apart by their inner nets' prefixes, which are then
+    dropped, so the nets read as in each block's own netlist; a device on the channel's own
+    nets alone is listed under "channel".
+    """
+    found, cell = [], None
     for line in Path(netlist).read_text().lower().splitlines():
         words = line.split()
         if not words:
             continue
         if words[0] == ".subckt":
-            block = words[1] if len(words) > 1 and words[1] in BLOCKS else None
+            cell = words[1] if len(words) > 1 and (words[1] in BLOCKS or words[1] == "channel") else None
         elif words[0] == ".ends":
-            block = None
-        elif block and words[0].startswith("x") and len(words) > 5 and words[5] in MODELS:
+            cell = None
+        elif cell and words[0].startswith("x") and len(words) > 5 and words[5] in MODELS:
             params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            found.append((block, words[0], words[5], words[1], words[2], words[3],
-                          params.get("w", "?"), length(params.get("l", "nan")), params.get("m", "1")))
+            nets = words[1:4]
+            if cell == "channel":
+                # devices on the channel's own nets alone, such as merged dummies, stay "channel"
+                block = block_of(nets) or "channel"
+                nets = [net.removeprefix(BLOCKS[block] + "_") for net in nets] if block in BLOCKS else nets
+                path = f"@n.xdut.{words[0]}.n{words[5]}"
+            else:
+                block = cell
+                path = f"@n.xdut.{BLOCKS[block]}.{words[0]}.n{words[5]}"
+            found.append((block, words[0], words[5], *nets, params.get("w", "?"), length(params.get("l", "nan")),
+                          params.get("m", "1"), path))
     for block in BLOCKS:
         if not any(device[0] == block for device in found):
             raise compose.RunError(f"no MOS device of {block} in {netlist}")
@@ -85,8 +108,7 @@ def main():
         deck = (compose.ROOT / "benches/headroom.sp").read_text().splitlines()
         end = deck.index(".endc")
         probes = []
-        for block, name, model, *_ in listed:
-            path = f"@n.xdut.{BLOCKS[block]}.{name}.n{model}"
+        for block, name, *_, path in listed:
             probes += [f"let vds = {path}[vds]", f"let vdss = {path}[vdss]", f"let ids = {path}[ids]",
                        f"let vgs = {path}[vgs]", f'echo "headroom {block}.{name} $&vds $&vdss $&ids $&vgs"']
         folder.mkdir(parents=True, exist_ok=True)
@@ -106,7 +128,7 @@ def main():
         sys.exit(f"headroom: no operating point printed for {missing[0]}")
     stacked = lower_in_stack(listed, values)
     rows, worst = [], None
-    for block, name, model, drain, gate, source, width, channel_length, count in listed:
+    for block, name, model, drain, gate, source, width, channel_length, count, _ in listed:
         key = f"{block}.{name}"
         vds, vdss, ids, _ = values[key]
         margin = abs(vds) - abs(vdss)

@@ -1,12 +1,9 @@
 ORIT channel loop gain, differential and common mode
 
-* device under test: the channel's blocks with the core's output and feedback pins apart
-.include cells/core.spice
-xcore inp inn drivep driven outp outn ib_ota ib_cmfb en vdd 0 core
-* the rest of the channel as in cells/channel.spice, at code 21 with its comparator idle
-xbias iref en ib_ota ib_cmfb ib_dac vdd 0 bias
-xdac inp inn code5 code4 code3 code2 code1 code0 ib_dac en cal_en_idle vdd 0 dac
-xcomparator outp outn clock_idle cal_en_idle cmp vdd 0 comparator
+* device under test: the channel at code 21 with its comparator idle, its OTA outputs
+* (drivep, driven) and feedback pins (outp, outn) apart
+.include cells/channel.spice
+xdut inp inn drivep driven outp outn iref en clock_idle cal_en_idle code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
 iref vdd iref 10u
 rref vdd iref 10meg
 vclock_idle clock_idle 0 0
@@ -21,15 +18,6 @@ vcode0 code0 0 {vdd}
 * operating point, as in benches/lib/channel_fixed.spice
 .option rshunt=1e14
 .nodeset v(inp)={vdd/2+0.08} v(inn)={vdd/2+0.08} v(outp)={vdd/2} v(outn)={vdd/2}
-
-* wire load estimates, as in the channel
-cwire_inp inp 0 20f
-cwire_inn inn 0 20f
-cwire_outp outp 0 15f
-cwire_outn outn 0 15f
-cwire_ota ib_ota 0 10f
-cwire_cmfb ib_cmfb 0 10f
-cwire_dac ib_dac 0 10f
 
 * loop break: series voltage and shunt current injection at each output
 vbreakp outp drivep dc 0 ac {vinject}

@@ -24,18 +24,28 @@ VECTOR = re.compile(r"^(onoise|inoise)_(\S+)\s*=\s*(\S+)$")
 
 
 def instances(netlist):
-    """The first three nets of every instance in the four blocks, by channel path."""
-    found, block = {}, None
+    """Block and first three nets of every instance of the four blocks, by its path below xdut.
+
+    In the flat channel the path is the instance's own name, and the block comes from the
+    prefix of its inner nets, as in benches/headroom.py. An instance on the channel's own nets
+    and unnamed ones alone (the Rf units, whose series joints the extraction leaves unnamed)
+    counts as "channel".
+    """
+    found, cell = {}, None
     for line in Path(netlist).read_text().lower().splitlines():
         words = line.split()
         if not words:
             continue
         if words[0] == ".subckt":
-            block = words[1] if len(words) > 1 and words[1] in headroom.BLOCKS else None
+            cell = words[1] if len(words) > 1 and (words[1] in headroom.BLOCKS or words[1] == "channel") else None
         elif words[0] == ".ends":
-            block = None
-        elif block and words[0].startswith("x") and len(words) > 4:
-            found[f"{headroom.BLOCKS[block]}.{words[0]}"] = tuple(words[1:4])
+            cell = None
+        elif cell and words[0].startswith("x") and len(words) > 4:
+            nets = tuple(words[1:4])
+            if cell == "channel":
+                found[words[0]] = (headroom.block_of(nets) or "channel", nets)
+            else:
+                found[f"{headroom.BLOCKS[cell]}.{words[0]}"] = (cell, nets)
     if not found:
         raise compose.RunError(f"no instance of the four blocks in {netlist}")
     return found
@@ -51,23 +61,24 @@ def device_totals(names):
 
 
 def breakdown(values, netlist):
-    """Rows of (block, device, nets, input pA/rtHz), the power of each block, and the devices' share of the total."""
+    """Rows of (block, device, nets, input A/rtHz), the power of each block, and the devices' share of the total.
+
+    netlist maps each device's path below xdut to its block and nets, as instances() gives.
+    """
     total_out = values.get(("onoise", "spectrum"))
     total_in = values.get(("inoise", "spectrum"))
     if not total_out or not total_in:
         raise compose.RunError(".noise printed no spectrum")
     gain = total_out / total_in
     names = sorted(name for kind, name in values if kind == "onoise" and name.startswith(("n.xdut.", "xdut.")))
-    blocks = {block: 0.0 for block in list(headroom.BLOCKS) + ["other"]}
+    blocks = {block: 0.0 for block in list(headroom.BLOCKS) + ["channel", "other"]}
     rows = []
     for name in device_totals(names):
-        path = name.removeprefix("n.").removeprefix("xdut.")
-        instance = path.split(".")[0]
-        block = next((b for b, x in headroom.BLOCKS.items() if x == instance), "other")
-        device = ".".join(path.split(".")[:2])
+        device = ".".join(name.removeprefix("n.").removeprefix("xdut.").split(".")[:-1])
+        block, nets = netlist.get(device, ("other", ()))
         current = values[("onoise", name)] / gain
         blocks[block] += current ** 2
-        rows.append([block, device, " ".join(netlist.get(device, ())), current])
+        rows.append([block, device, " ".join(nets), current])
     if not rows:
         raise compose.RunError("no device contributions printed")
     share = sum(blocks.values()) / total_in ** 2

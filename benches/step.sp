@@ -2,7 +2,7 @@ ORIT channel step response at the strobes, with the channel's clock and cal_en
 
 * channel first, bench sources after it, so each device keeps its mismatch draw
 .include cells/channel.spice
-xdut inp inn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
+xdut inp inn outp outn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
 
 * supplies, buffers on a bench supply of their own
 vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@ ORIT comparator trip point inside the channel, with the channel's clock and stro
 
 * channel first, bench sources after it, so each device keeps its mismatch draw
 .include cells/channel.spice
-xdut inp inn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
+xdut inp inn outp outn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
 
 * supplies, buffers on a bench supply of their own
 vdd vdd 0 {vdd}

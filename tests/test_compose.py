@@ -52,3 +52,24 @@ def test_probes_name_the_channel_instances(tmp_path):
     assert "let early_dvth = @n.xdut.xbias.xmeninvn.nsg13_lv_nmos[delvto] * 1e3" in probes
     assert "let late_dvth = @n.xdut.xcomparator.xmin1.nsg13_lv_nmos[delvto] * 1e3" in probes
     assert 'echo "late_dvth_mv = $&late_dvth"' in probes
+
+
+FLAT = """.subckt channel inp inn outp outn fbp fbn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd vss
+Xm0 vss en xbias_en_b vss sg13_lv_nmos w=5e-07 l=0.13u m=1
+Xm1 xcomparator_tail outp xcomparator_xp vss sg13_lv_nmos w=2e-06 l=0.5u m=8
+.ends
+"""
+
+
+def test_probes_of_the_flat_channel(tmp_path):
+    netlist = tmp_path / "channel.spice"
+    netlist.write_text(FLAT)
+    assert compose.flat(netlist)
+    probes = compose.same_draw_probes(netlist)
+    assert "let early_dvth = @n.xdut.xm0.nsg13_lv_nmos[delvto] * 1e3" in probes
+    assert "let late_dvth = @n.xdut.xm1.nsg13_lv_nmos[delvto] * 1e3" in probes
+
+
+def test_inner_nets_renamed_for_the_flat_channel():
+    line = ".ic v(xdut.xcomparator.hold)=0 v(XDUT.xcomparator.holdb)={vdd} v(outp)=0"
+    assert compose.INNER_NET.sub(r"v(xdut.\1_\2)", line) == ".ic v(xdut.xcomparator_hold)=0 v(xdut.xcomparator_holdb)={vdd} v(outp)=0"

@@ -67,7 +67,7 @@ def noise_values(first, second, total):
 
 
 def test_breakdown_refers_each_device_to_the_input():
-    netlist = {"xdac.x84": ("ib", "line", "vss")}
+    netlist = {"xdac.x84": ("dac", ("ib", "line", "vss")), "xcore.xm3": ("core", ())}
     rows, blocks, share, total = noise_breakdown.breakdown(noise_values(3e-12, 4e-12, 5e-12), netlist)
     assert [row[:3] for row in rows] == [["dac", "xdac.x84", "ib line vss"], ["core", "xcore.xm3", ""]]
     assert rows[0][3] == pytest.approx(4e-12)
@@ -78,3 +78,32 @@ def test_breakdown_refers_each_device_to_the_input():
 def test_breakdown_that_does_not_add_up_fails():
     with pytest.raises(compose.RunError):
         noise_breakdown.breakdown(noise_values(3e-12, 2e-12, 5e-12), {})
+
+
+FLAT = """.subckt channel inp inn outp outn fbp fbn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd vss
+Xm0 vss xcore_bg xcore_mid vss sg13_lv_nmos w=6e-06 l=4u m=3
+Xm1 xdac_drain0 xdac_line vdd vdd sg13_lv_pmos w=1.2e-06 l=4u m=1
+Xm2 xbias_en_b en vss vss sg13_lv_nmos w=5e-07 l=0.13u m=1
+Xm3 xcomparator_xp outp xcomparator_tail vss sg13_lv_nmos w=2e-06 l=0.5u m=8
+x84 ib_dac xdac_line vss rppd w=0.5u l=48.5u b=39
+.ends
+"""
+
+
+def test_devices_of_the_flat_channel_by_their_nets(tmp_path):
+    path = tmp_path / "channel.spice"
+    path.write_text(FLAT)
+    found = headroom.devices(path)
+    assert [(device[0], device[1]) for device in found] == [("core", "xm0"), ("dac", "xm1"), ("bias", "xm2"), ("comparator", "xm3")]
+    assert found[0][3:6] == ("vss", "bg", "mid")
+    assert found[3][-1] == "@n.xdut.xm3.nsg13_lv_nmos"
+    assert noise_breakdown.instances(path)["x84"] == ("dac", ("ib_dac", "xdac_line", "vss"))
+
+
+def test_a_flat_device_on_channel_nets_alone_is_the_channels(tmp_path):
+    path = tmp_path / "channel.spice"
+    path.write_text(FLAT.replace("Xm2 xbias_en_b en vss", "Xm2 iref en vss"))
+    with pytest.raises(compose.RunError):
+        headroom.devices(path)
+    path.write_text(FLAT.replace(".ends", "Xm4 vss vss vss vss sg13_lv_nmos w=2e-06 l=0.5u m=12\n.ends"))
+    assert headroom.devices(path)[-1][:2] == ("channel", "xm4")

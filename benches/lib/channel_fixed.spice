@@ -1,7 +1,8 @@
 * channel at a fixed code with its comparator idle, for the small-signal benches
-* Include this first in a deck so each device keeps its mismatch draw.
+* Include this first in a deck so each device keeps its mismatch draw. The OTA outputs are
+* joined to the feedback pins here.
 .include cells/channel.spice
-xdut inp inn outp outn iref en clock_idle cal_en_idle code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
+xdut inp inn outp outn outp outn iref en clock_idle cal_en_idle code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
 
 * reference current
 iref vdd iref 10u

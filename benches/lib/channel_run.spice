@@ -1,8 +1,9 @@
 * whole channel with its logic and drivers, for the calibration transients
 
-* channel first, drivers after it, so each device keeps its mismatch draw
+* channel first, drivers after it, so each device keeps its mismatch draw; its OTA outputs
+* joined to its feedback pins
 .include cells/channel.spice
-xdut inp inn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
+xdut inp inn outp outn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
 
 * supplies, drivers on a bench supply of their own
 vdd vdd 0 {vdd}

@@ -11,6 +11,9 @@ mismatch. [vth] moves with each device's bias, which differs from bench to bench
 probe reads [delvto]. An extraction renames devices, so each is found in the netlist by its
 nets: the early one is the bias block's enable inverter NMOS, the late one the comparator's
 inp input device.
+
+When the netlist holds the channel as one flat extraction, an inner net of a block is named
+as signoff names it, x1/n as x1_n, and the deck's v(xdut.x1.n) are renamed to match.
 """
 
 import os
@@ -24,11 +27,14 @@ LOGIC = ROOT / "build/rtl/orit_cal.vvp"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
-# figure: channel instance, cell, model, gate, drain and source in either order
+# figure: channel instance, cell, model, gate, drain and source in either order; then gate and
+# channel nets in the flat channel
 SAME_DRAW = {
-    "early_dvth_mv": ("xbias", "bias", "sg13_lv_nmos", "en", {"en_b", "vss"}),
-    "late_dvth_mv": ("xcomparator", "comparator", "sg13_lv_nmos", "inp", {"xp", "tail"}),
+    "early_dvth_mv": ("xbias", "bias", "sg13_lv_nmos", "en", {"en_b", "vss"}, "en", {"xbias_en_b", "vss"}),
+    "late_dvth_mv": ("xcomparator", "comparator", "sg13_lv_nmos", "inp", {"xp", "tail"},
+                     "outp", {"xcomparator_xp", "xcomparator_tail"}),
 }
+INNER_NET = re.compile(r"v\(xdut\.(x\w+)\.(\w+)\)", re.IGNORECASE)
 
 
 class RunError(Exception):
@@ -64,14 +70,23 @@ def find_device(lines, cell, model, gate, channel):
     return found[0]
 
 
+def flat(netlist):
+    """True when the netlist holds the channel as one flat cell, with no block of its own."""
+    names = subcircuits(netlist)
+    return "channel" in names and not names & {"core", "bias", "dac", "comparator"}
+
+
 def same_draw_probes(netlist):
     """Control lines that print the threshold shift of the early and late device."""
     lines = Path(netlist).read_text().splitlines()
     probes = ["* same-draw check"]
-    for figure, (instance, cell, model, gate, channel) in SAME_DRAW.items():
-        name = find_device(lines, cell, model, gate, channel)
+    for figure, (instance, cell, model, gate, channel, flat_gate, flat_channel) in SAME_DRAW.items():
+        if flat(netlist):
+            path = "@n.xdut." + find_device(lines, "channel", model, flat_gate, flat_channel)
+        else:
+            path = f"@n.xdut.{instance}." + find_device(lines, cell, model, gate, channel)
         vector = figure.removesuffix("_mv")
-        probes += [f"let {vector} = @n.xdut.{instance}.{name}.n{model}[delvto] * 1e3", f'echo "{figure} = $&{vector}"']
+        probes += [f"let {vector} = {path}.n{model}[delvto] * 1e3", f'echo "{figure} = $&{vector}"']
     return probes
 
 
@@ -114,6 +129,8 @@ def compose(deck, folder):
     ends = [k for k, line in enumerate(body) if line.strip().lower() == ".endc"]
     if not ends:
         raise RunError(f"{deck} has no .endc")
+    if flat(netlist):
+        body = [INNER_NET.sub(r"v(xdut.\1_\2)", line) for line in body]
     body[ends[-1]:ends[-1]] = same_draw_probes(netlist)
     text = "\n".join([title, f".include {header}", f".include {netlist}", f".include {STANDARD_CELLS}", *body, ""])
 

@@ -1,0 +1,156 @@
+# ORIT channel layout: core, DAC, comparator and bias placed as drawn, with the routes between them
+import sys
+
+from kit import Drawing, pya
+
+drawing = Drawing("channel")
+rect, via, wire, pin = drawing.rect, drawing.via, drawing.wire, drawing.pin
+
+# Each block is read into a layout of its own and copied in, because the blocks' PCell
+# sub-cells share names and one read of all four would merge them.
+PLACES = {"core": (pya.DTrans.R0, 0.0, 0.0), "dac": (pya.DTrans.R0, 0.0, -232.0),
+          "bias": (pya.DTrans.R0, 0.0, -310.0), "comparator": (pya.DTrans.M45, 0.0, 340.0)}
+ports = {}
+for name, (rotation, x, y) in PLACES.items():
+    source = pya.Layout()
+    source.read(f"build/gds/{name}.gds")
+    block = drawing.layout.create_cell(name)
+    block.copy_tree(source.top_cell())
+    trans = pya.DTrans(rotation, pya.DVector(x, y))
+    drawing.top.insert(pya.DCellInstArray(block.cell_index(), trans))
+    for index in source.layer_indexes():
+        if source.get_info(index).datatype == 25:
+            for text in source.top_cell().shapes(index).each():
+                point = trans * pya.DPoint(text.dtext.x, text.dtext.y)
+                ports[(name, text.dtext.string)] = (round(point.x, 3), round(point.y, 3))
+
+
+def at(name, net):
+    return ports[(name, net)]
+
+
+LEFT, RIGHT, BOTTOM, TOP = -227.0, 227.0, -324.0, 432.0
+
+# virtual grounds
+# The DAC's inp and inn tracks lie 0.8 um apart, so each takes a Metal4 jog (inp down, inn up)
+# before its stack to TopMetal2, at a point of both tracks clear of the DAC's own drops. The
+# core's inp is reached at the foot of its TopMetal2 line at the left gap of the capacitor array
+# (y = 14.4) and inn at the right one (y = 43.3). The tap point and the jog make both routes
+# 193.78 um of TopMetal2 and 4.05 um of Metal4.
+TAP, JOG = 10.0, 4.05
+dac_inp, dac_inn = at("dac", "inp"), at("dac", "inn")
+for net, track_y, jog, core_x, core_y in (("inp", dac_inp[1], -JOG, -129.4, 14.4), ("inn", dac_inn[1], JOG, 129.4, 43.3)):
+    via(TAP, track_y, "Metal3", "Metal4")
+    wire("Metal4", TAP, track_y, TAP, track_y + jog)
+    via(TAP, track_y + jog, "Metal4", "TopMetal2")
+    wire("TopMetal2", TAP, track_y + jog, core_x, track_y + jog, 2.0)
+    wire("TopMetal2", core_x, core_y, core_x, BOTTOM + 1.0, 2.0)
+    pin(net, "TopMetal2", core_x, BOTTOM + 1.0)
+
+# OTA outputs to the comparator and the top edge
+# outp and outn are reached on the core's Metal4 links at x = -155 and 155, the feedback side on
+# its Metal4 links at x = 1.5 (fbp) and -1.5 (fbn) in the middle of the core.
+for net, x, turn, stub_x in (("outp", -155.0, 336.0, 0.4), ("outn", 155.0, 331.0, 1.2)):
+    via(x, 200.0, "Metal4", "TopMetal2")
+    wire("TopMetal2", x, 200.0, x, TOP - 1.0, 2.0)
+    wire("TopMetal2", x, turn, stub_x, turn, 2.0)
+    wire("Metal3", stub_x, 339.85, stub_x, turn)
+    via(stub_x, turn, "Metal3", "TopMetal2")
+    pin(net, "TopMetal2", x, TOP - 1.0)
+for net, x, y, edge_x in (("fbp", 1.5, 190.0, -163.0), ("fbn", -1.5, 184.0, 163.0)):
+    via(x, y, "Metal4", "TopMetal2")
+    wire("TopMetal2", x, y, edge_x, y, 2.0)
+    wire("TopMetal2", edge_x, y, edge_x, TOP - 1.0, 2.0)
+    pin(net, "TopMetal2", edge_x, TOP - 1.0)
+
+# bias lines
+# ib_dac, ib_ota and ib_cmfb rise on Metal4 from their bias-block tracks to Metal3 lines in the
+# gap under the DAC; ib_dac enters the DAC's ib track from its left side.
+GAP = {"ib_dac": -234.0, "ib_cmfb": -235.4, "ib_ota": -236.8}
+for net, y in GAP.items():
+    x, y_pin = at("bias", net)
+    via(x, y_pin, "Metal3", "Metal4")
+    wire("Metal4", x, y_pin, x, y)
+    via(x, y, "Metal3", "Metal4")
+ib_x, ib_y = at("dac", "ib")
+wire("Metal3", at("bias", "ib_dac")[0], GAP["ib_dac"], -118.0, GAP["ib_dac"])
+via(-118.0, GAP["ib_dac"], "Metal3", "Metal4")
+wire("Metal4", -118.0, GAP["ib_dac"], -118.0, ib_y)
+via(-118.0, ib_y, "Metal3", "Metal4")
+wire("Metal3", -118.0, ib_y, ib_x, ib_y)
+
+# left bundle
+# Metal4 verticals beside the core carry the lines that several blocks share or that reach the
+# top; Metal3 lines join them to each block's track ends and to the pins on the left edge.
+DIGITAL_Y = at("dac", "cal_en")[1]
+PITCH = 0.8
+BUNDLE = {
+    "cmp": (-214.0, [(at("comparator", "cmp"), 414.0)], round(DIGITAL_Y + 8 * PITCH, 3)),
+    "clk": (-213.0, [(at("comparator", "clk"), 415.0)], round(DIGITAL_Y + 7 * PITCH, 3)),
+    "cal_en": (-212.0, [(at("comparator", "cal_en"), 416.0)], None),
+    "en": (-211.0, [(at("core", "en"), None), (at("dac", "en"), None), (at("bias", "en"), None)], round(DIGITAL_Y - PITCH, 3)),
+    "ib_ota": (-210.0, [(at("core", "ib_ota"), None), ((at("bias", "ib_ota")[0], GAP["ib_ota"]), None)], None),
+    "ib_cmfb": (-209.0, [(at("core", "ib_cmfb"), None), ((at("bias", "ib_cmfb")[0], GAP["ib_cmfb"]), None)], None),
+}
+for net, (x, ends, pin_y) in BUNDLE.items():
+    ys = [pin_y] if pin_y is not None else [DIGITAL_Y] * (net == "cal_en")
+    for (end_x, end_y), turn in ends:
+        if turn is None:
+            wire("Metal3", x, end_y, end_x, end_y)
+            ys.append(end_y)
+        else:
+            # comparator pins on its top edge: a Metal3 riser, then a line to the bundle
+            wire("Metal3", end_x, end_y, end_x, turn)
+            wire("Metal3", end_x, turn, x, turn)
+            ys.append(turn)
+    wire("Metal4", x, min(ys), x, max(ys))
+    for y in ys:
+        via(x, y, "Metal3", "Metal4")
+    if pin_y is not None:
+        wire("Metal3", LEFT + 0.15, pin_y, x, pin_y)
+        pin(net, "Metal3", LEFT + 0.5, pin_y)
+
+# DAC code lines and cal_en, straight out to the left edge
+for net in ["cal_en", "code0", "code1", "code2", "code3", "code4", "code5"]:
+    x, y = at("dac", net)
+    wire("Metal3", LEFT + 0.15, y, x, y)
+    pin(net, "Metal3", LEFT + 0.5, y)
+
+# reference current
+x, y = at("bias", "iref")
+wire("Metal3", LEFT + 0.15, y, x, y)
+pin("iref", "Metal3", LEFT + 0.5, y)
+
+# supply ring
+# vss outside on Metal1, vdd inside on Metal2, so every strap crosses the other ring on its own layer
+for metal, inset in (("Metal1", 0.0), ("Metal2", 6.0)):
+    left, right, bottom, top = LEFT + inset, RIGHT - inset, BOTTOM + inset, TOP - inset
+    rect(metal, left, bottom, left + 4.0, top)
+    rect(metal, right - 4.0, bottom, right, top)
+    rect(metal, left, bottom, right, bottom + 4.0)
+    rect(metal, left, top - 4.0, right, top)
+VSS_RING, VDD_RING = LEFT + 2.0, RIGHT - 8.0
+
+# straps to each block's spines
+for name, y in (("core", 210.0), ("dac", -82.0), ("bias", -304.0)):
+    x = at(name, "vss")[0]
+    wire("Metal1", VSS_RING, y, x, y, 1.0)
+    via(x, y, "Metal1", "Metal2", 2)
+x_vdd, x_vss = at("dac", "vdd")[0], at("dac", "vss")[0]
+wire("Metal2", LEFT + 8.0, -92.0, x_vss - 3.5, -92.0, 1.0)
+via(x_vss - 3.5, -92.0, "Metal2", "Metal3", 2)
+wire("Metal3", x_vss - 3.5, -92.0, x_vdd, -92.0, 1.0)
+via(x_vdd, -92.0, "Metal2", "Metal3", 2)
+wire("Metal2", at("core", "vdd")[0], 250.0, VDD_RING, 250.0, 2.0)
+wire("Metal2", at("bias", "vdd")[0], -247.0, VDD_RING, -247.0, 2.0)
+# The comparator's vdd spine ends at its right side, and its vss reaches the top ring through the
+# logic's ptap rail, whose Metal1 ends at its top edge.
+wire("Metal2", 20.0, 386.7, VDD_RING, 386.7, 1.0)
+wire("Metal1", -8.57, 410.4, -8.57, TOP - 2.0, 0.8)
+
+# supply pins on the bottom edge
+pin("vss", "Metal1", -20.0, BOTTOM + 1.0, 0.5)
+wire("Metal2", 20.0, BOTTOM + 8.0, 20.0, BOTTOM + 1.0, 2.0)
+pin("vdd", "Metal2", 20.0, BOTTOM + 1.0, 0.5)
+
+drawing.save(sys.argv[1] if len(sys.argv) > 1 else "build/gds/channel.gds", sys.argv[2] if len(sys.argv) > 2 else None)
