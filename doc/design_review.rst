@@ -6,9 +6,9 @@ by a second reading of the plan (findings 1 to 9). The first cut was reviewed by
 netlists and by short single-corner runs (10 to 14). The changes that followed were reviewed
 by reading, against the specification and the revised plan alone, with hand arithmetic and no
 simulation (15 to 18). The finished channel was reviewed by reading and single-corner runs
-(19), and the plan for drawing the remaining blocks by reading and hand arithmetic (22 and
-23; 20, 21 and 24 concern the channel drawn as one cell and the I/Q pair, which are not built
-yet). Each finding below is kept with the run that now covers it.
+(19), and the plan for drawing the remaining blocks and the channel as one cell by reading and
+hand arithmetic (21 to 23; 20 and 24 concern the I/Q pair, which is not built yet). Each
+finding below is kept with the run that now covers it.
 Severity is fatal (the channel misses a row outright), serious (a row is at risk or a check
 would mislead) or minor.
 
@@ -180,6 +180,19 @@ would mislead) or minor.
      - Icarus bench cases with 1, 300 and 800 ns pulses during the search and after done
        (``logic_bench``); ``enable_glitch_time`` and ``enable_glitch_residual`` (bench
        ``glitch``, a 0.3 us pulse in the search) at every corner.
+   * - 21
+     - The flat channel removes the loop-break point: a channel that joins the core's OTA
+       outputs and feedback pins inside merges each pair into one net once it is extracted
+       flat, and the loop bench, which instantiated the blocks apart, cannot run on a
+       configuration that lists only the channel; the DAC-alone benches likewise.
+     - serious
+     - The channel's subcircuit and its drawn cell bring outp and outn (the OTA's outputs) and
+       fbp and fbn (the feedback side) out as separate pins, joined by the benches; the loop
+       bench instantiates the channel and breaks the loop between them. dac_dc and dac_bypass
+       moved to the DAC's own configuration, which lists the DAC and the bias block.
+     - ``phase_margin`` and ``cm_phase_margin`` (bench ``loop``) on the channel's flat
+       extraction at every corner; ``dac_compliance`` and ``dac_bypass_error`` in
+       signoff/dac.toml.
    * - 22
      - Device probes break once the bias block, DAC and comparator are drawn: the same-draw
        check reads ``@n.xdut.xbias.xmeninvn`` and ``@n.xdut.xcomparator.xmin1``, dac_dc the

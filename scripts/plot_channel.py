@@ -20,7 +20,7 @@ def main():
     parser.add_argument("data", help="channel.txt written by benches/channel.sp")
     parser.add_argument("png")
     parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--title", default="ORIT calibration at tt (all four blocks extracted)")
+    parser.add_argument("--title", default="ORIT calibration at tt (channel drawn as one cell)")
     args = parser.parse_args()
 
     try:

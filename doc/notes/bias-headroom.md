@@ -131,4 +131,5 @@ more and the ib_dac cascode 98 mV or more at every corner.
 
 The channel's headroom table (doc/notes/channel-headroom.md, `make headroom`) gives the same
 margins from the bias block's extraction inside the channel: at ff_hot, xmnrefc at −134 mV
-and the PMOS mirrors, the PMOS reference cascode and xmnref at 16 to 18 mV.
+and the PMOS mirrors, the PMOS reference cascode and xmnref at 16 to 18 mV, the same with the
+channel drawn as one cell.

@@ -76,3 +76,6 @@ sample draws different values than before, so every sampled figure moved within 
 - `.ci/run` on a clean clone of commit d184859, with the DAC, comparator and bias block drawn
   and simulated from their merged extractions as well: green in 15.0 minutes. The DAC merges
   244 fingers into 66 devices, the comparator 72 into 37 and the bias block 152 into 22.
+- `.ci/run` on a clean clone of commit de05428, with the channel drawn as one cell and
+  simulated from its flat extraction (882 MOS fingers merged into 187 devices): green in
+  14.9 minutes.

@@ -54,35 +54,39 @@ transient.
 | benches/agreement.py | command | the same, plus the whole-channel transient benches/channel.sp; prints delta_mv, model_code, transistor_code and the early and late thresholds of both |
 
 benches/lib/compose.py puts each deck together as signoff does for a deck bench: signoff's
-header, its netlist of the listed cells (the four drawn blocks' merged extractions), the kit's
+header, its netlist of the listed cells (the channel's flat merged extraction), the kit's
 standard cells, then the deck with its own copies of those cells dropped. The channel is the
 first instance in every deck, and each run checks that all its decks print the same drawn
 threshold shift for the bias block's enable inverter NMOS and the comparator's inp input
 device. An extraction renames devices, so compose finds both in the netlist by their nets and
-adds their probes to every deck it writes.
+adds their probes to every deck it writes. In the flat channel it also renames a deck's probes
+of inner nets, v(xdut.xcomparator.hold) to v(xdut.xcomparator_hold), as signoff names them.
 
 ## Results
 
-From `make yield` at commit d184859 (its cal_yield run, `signoff sim signoff/orit.toml cal_yield
---corner ss_cold,ss_hot --samples 40`, all four blocks extracted; the same figures as the CI
-run of that commit), over the 40 cal_yield samples at each corner:
+From `make yield` at commit de05428 (its cal_yield run, `signoff sim signoff/orit.toml cal_yield
+--corner ss_cold,ss_hot --samples 40`, the channel drawn as one cell and extracted; the same
+figures as the CI run of that commit), over the 40 cal_yield samples at each corner:
 
 | figure | ss_cold | ss_hot |
 | --- | --- | --- |
-| Zt at DC (kΩ) | 10.71 to 10.77 | 10.72 to 10.88 |
-| search shift, V(32) - S(32) (mV) | 2.64 to 2.76 | 2.68 to 2.78 |
+| Zt at DC (kΩ) | 10.72 to 10.76 | 10.73 to 10.87 |
+| search shift, V(32) - S(32) (mV) | 2.67 to 2.77 | 2.69 to 2.79 |
 | search gain g | 1.0019 | 1.0034 to 1.0035 |
-| unsettled share 0.5 µs after the step | 0.0233 to 0.0240 | 0.0333 to 0.0342 |
+| unsettled share 0.5 µs after the step | 0.0232 to 0.0238 | 0.0331 to 0.0339 |
 | output noise at a strobe (mV rms) | 0.085 | 0.115 |
-| final codes | 21 (20), 22 (18), 23 (2) | 21 (17), 22 (20), 23 (3) |
-| worst modelled residual (mV) | 7.00 | 10.00 |
+| final codes | 20 (1), 21 (15), 22 (24) | 20 (2), 21 (15), 22 (20), 23 (3) |
+| worst modelled residual (mV) | 5.05 | 9.69 |
 | samples within 15 mV | 40 of 40 | 40 of 40 |
+
+The flat extraction orders the devices differently from the four blocks' extractions, so each
+sample draws other mismatch values than in the runs of commit d184859 quoted elsewhere.
 
 The search shift is the half step the centring half units hold while cal_en is high, and the
 unsettled share is the closed loop's: 2.4 % (ss_cold) to 3.4 % (ss_hot) of an 88 mV step is still missing half a
 cycle later. On the three agreement samples at each corner, the model and the whole-channel
-transient ended on the same code every time, and their residuals differ by 0.16 to 0.23 mV
-(CI run of d184859).
+transient ended on the same code every time, and their residuals differ by 0.14 to 0.22 mV
+(CI run of de05428).
 The early and late devices' drawn threshold shifts were the same in precal, step, trip and
 the transient on all six samples.
 
