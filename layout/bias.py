@@ -106,16 +106,11 @@ router.drop()
 for net, x, channels in LINKS:
     router.link(net, x, channels)
 router.draw_tracks()
-spans = router.spans
 for net, other, x in router.crossing_drops():
     sys.exit(f"M2 drops of {net} and {other} meet at x = {x:.2f}")
 
 # port labels
 PORTS = {"iref": "c2", "ib_dac": "c2", "ib_ota": "c3", "ib_cmfb": "c3", "en": "c1"}
-for net, channel_name in PORTS.items():
-    drawing.pin(net, "Metal3", min(spans[(channel_name, net)]), tracks[channel_name][net])
-for net, edge in SPINE.items():
-    ends = [row["y"] for row, _ in rows if row["rail"] == net]
-    drawing.pin(net, "Metal2", edge, min(ends) + (-1.47 if net == "vss" else 1.47), 0.5)
+router.pins(PORTS, SPINE)
 
 drawing.save(sys.argv[1] if len(sys.argv) > 1 else "build/gds/bias.gds", sys.argv[2] if len(sys.argv) > 2 else None)

@@ -243,14 +243,9 @@ for net, x, y_from, channels in LINKS:
     router.link(net, x, channels, y_from)
 router.tap("vdd", "c5", SPINE["vdd"])
 router.draw_tracks()
-spans = router.spans
 
 # port labels
 PORTS = {"inp": "c2", "inn": "c2", "outp": "c1", "outn": "c1", "fbp": "cap", "fbn": "cap", "ib_ota": "cap", "en": "c2", "ib_cmfb": "c5"}
-for net, channel_name in PORTS.items():
-    drawing.pin(net, "Metal3", min(spans[(channel_name, net)]), tracks[channel_name][net])
-for net, edge in SPINE.items():
-    ends = [row["y"] for row, _ in rows if row["rail"] == net]
-    drawing.pin(net, "Metal2", edge, min(ends) + (-1.47 if net == "vss" else 1.47), 0.5)
+router.pins(PORTS, SPINE)
 
 drawing.save(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds", sys.argv[2] if len(sys.argv) > 2 else None)

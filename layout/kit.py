@@ -281,6 +281,14 @@ class Router:
                     self.drawing.rect("Metal2", a - 0.2, y_track - 0.2, b + 0.2, y_track + 0.2)
                     self.drawing.rect("Metal3", a - 0.2, y_track - 0.2, b + 0.2, y_track + 0.2)
 
+    def pins(self, ports, spine):
+        """Each port on Metal3 at the left end of its track, and each supply on its spine at its first row."""
+        for net, channel in ports.items():
+            self.drawing.pin(net, "Metal3", min(self.spans[(channel, net)]), self.tracks[channel][net])
+        for net, edge in spine.items():
+            ends = [row["y"] for row, _ in self.rows if row["rail"] == net]
+            self.drawing.pin(net, "Metal2", edge, min(ends) + (-1.47 if net == "vss" else 1.47), 0.5)
+
     def crossing_drops(self):
         """Pairs of drops of two nets at nearly the same x whose spans meet, which would short."""
         found = []
