@@ -79,9 +79,10 @@ def flat(netlist):
 def same_draw_probes(netlist):
     """Control lines that print the threshold shift of the early and late device."""
     lines = Path(netlist).read_text().splitlines()
+    one_cell = flat(netlist)
     probes = ["* same-draw check"]
     for figure, (instance, cell, model, gate, channel, flat_gate, flat_channel) in SAME_DRAW.items():
-        if flat(netlist):
+        if one_cell:
             path = "@n.xdut." + find_device(lines, "channel", model, flat_gate, flat_channel)
         else:
             path = f"@n.xdut.{instance}." + find_device(lines, cell, model, gate, channel)
