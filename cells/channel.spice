@@ -7,8 +7,8 @@
 * outp and outn are the OTA's own outputs, which the comparator senses; fbp and fbn carry the
 * feedback network and the CM sense. The level above joins each pair, so a loop-break bench
 * can open the loop at the channel's pins.
-.subckt channel inp inn outp outn fbp fbn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd vss
-xcore inp inn outp outn fbp fbn ib_ota ib_cmfb en vdd vss core
+.subckt channel inp inn outp outn fbp fbn iref en clk cal_en code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 cmp vdd vss
+xcore inp inn outp outn fbp fbn ib_ota ib_cmfb en trim4 trim3 trim2 trim1 trim0 vdd vss core
 xbias iref en ib_ota ib_cmfb ib_dac vdd vss bias
 xdac inp inn code5 code4 code3 code2 code1 code0 ib_dac en cal_en vdd vss dac
 xcomparator outp outn clk cal_en cmp vdd vss comparator

@@ -17,6 +17,11 @@ module channel (
     input  wire code2,
     input  wire code1,
     input  wire code0,
+    input  wire trim4,
+    input  wire trim3,
+    input  wire trim2,
+    input  wire trim1,
+    input  wire trim0,
     output wire cmp,
     inout  wire vdd,
     inout  wire vss

@@ -5,8 +5,8 @@
 .include cells/cmfb.spice
 .include cells/fbnet.spice
 
-.subckt core inp inn outp outn fbp fbn ib_ota ib_cmfb en vdd vss
+.subckt core inp inn outp outn fbp fbn ib_ota ib_cmfb en trim4 trim3 trim2 trim1 trim0 vdd vss
 xota inp inn outp outn loadgate startup ib_ota en vdd vss ota
 xcmfb fbp fbn loadgate startup ib_cmfb en vdd vss cmfb
-xfb inp inn fbp fbn vss fbnet
+xfb inp inn fbp fbn trim4 trim3 trim2 trim1 trim0 vss fbnet
 .ends core
