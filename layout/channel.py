@@ -116,6 +116,12 @@ for net in ["cal_en", "code0", "code1", "code2", "code3", "code4", "code5"]:
     wire("Metal3", LEFT + 0.15, y, x, y)
     pin(net, "Metal3", LEFT + 0.5, y)
 
+# transimpedance trim, from the core's trim lines at its left edge straight out to the left edge
+for net in ["trim4", "trim3", "trim2", "trim1", "trim0"]:
+    x, y = at("core", net)
+    wire("Metal3", LEFT + 0.15, y, x, y)
+    pin(net, "Metal3", LEFT + 0.5, y)
+
 # reference current
 x, y = at("bias", "iref")
 wire("Metal3", LEFT + 0.15, y, x, y)

@@ -1,7 +1,7 @@
 # ORIT core layout: OTA, CMFB and feedback network as one cell
 import sys
 
-from kit import Drawing, Router, nmos, pmos
+from kit import Drawing, Router, device, nmos, pmos, slot_width
 
 drawing = Drawing("core")
 rect, place, via, wire = drawing.rect, drawing.place, drawing.via, drawing.wire
@@ -60,7 +60,57 @@ rppd(2.0, 3.0, 1, -173.0, row_y, "millerp", "stage1n", "cap", "c0")
 rppd(2.0, 3.0, 1, 171.0, row_y, "millern", "stage1p", "cap", "c0")
 rppd(0.5, 23.0, 1, -20.0, row_y, "ib_ota", "biasgate", "cap", "c0")
 for k, (bottom, top_net) in enumerate([("inp", "rfp"), ("inn", "rfn"), ("fbp", "rfn"), ("fbn", "rfp")]):
-    rppd(2.0, 19.2, 1, -7.5 + 4.0 * k, row_y, bottom, top_net, "cap", "c0")
+    rppd(2.0, 19.95, 1, -7.5 + 4.0 * k, row_y, bottom, top_net, "cap", "c0")
+
+# trim branches and switches
+# Each side's ten 124 kOhm units lie in the resistor row beside Rf, bit 4 innermost, mirrored
+# about the centre line, and its switches stand outside them in a PMOS row whose well is the
+# virtual ground. The trim lines cross the whole row on Metal3 over the units' lower ends and
+# end at the core's left edge.
+TRIM = ["trim4", "trim3", "trim2", "trim1", "trim0"]
+LEG, BENDS = 19.6, 11
+UNIT = (BENDS + 1) * 0.5 + BENDS * 0.18 + 1.0
+router.y = row_y + 1.5
+channel("trim", TRIM)
+branch_y = router.y
+for side in ("p", "n"):
+    router.y = branch_y
+    channel(f"branch{side}", [f"t{side}{bit}" for bit in (4, 3, 2, 1, 0)])
+
+# bit, units, and whether the branch hangs on Rf's midpoint
+CHAINS = [(4, 1, False), (3, 2, False), (2, 1, True), (1, 2, True), (0, 4, True)]
+SIDES = {"p": ("fbn", "rfp", -1), "n": ("fbp", "rfn", 1)}
+for side, (output, tap, sign) in SIDES.items():
+    offset = 0
+    for bit, units, tapped in CHAINS:
+        x = -30.0 - (offset + units - 1) * UNIT if sign < 0 else 30.0 - UNIT + 1.0 + offset * UNIT
+        start, start_channel = (tap, "c0") if tapped else (output, "cap")
+        router.bent_resistor(0.5, LEG, BENDS, units, x, row_y, start, f"t{side}{bit}", start_channel, f"branch{side}")
+        offset += units
+
+# bit and fingers of 6 um
+SWITCHES = [(4, 4), (3, 2), (2, 4), (1, 2), (0, 1)]
+switch_y = row_y + 20.57
+for side, (output, tap, sign) in SIDES.items():
+    width = sum(slot_width(pmos(6, 0.13, fingers)) for bit, fingers in SWITCHES)
+    x1 = -146.0 if sign < 0 else 146.0 - width
+    x = x1
+    for bit, fingers in SWITCHES:
+        x, points = device(drawing, "pmos", 6, 0.13, fingers, x, switch_y, True, strap=True)
+        router.terminal(f"trim{bit}", "trim", *points["gate"])
+        router.terminal(f"t{side}{bit}", f"branch{side}", *points["drain"], "Metal2")
+    x2 = x
+    rail = switch_y + 0.97
+    drawing.tap("ntap1", x1, x2, rail)
+    rect("Metal1", x1, rail + 0.03, x2, rail + 0.97)
+    rect("NWell", x1 - 1.0, switch_y - 6 - 1.0, x2 + 1.0, rail + 1.5)
+    # well and sources to the virtual ground's Metal4 link beside the row
+    inner = x2 - 0.4 if sign < 0 else x1 + 0.4
+    via(inner, rail + 0.5, "Metal1", "Metal3")
+    wire("Metal3", inner, rail + 0.5, sign * 129.4, rail + 0.5)
+    via(sign * 129.4, rail + 0.5, "Metal3", "Metal4")
+for net in TRIM:
+    router.spans.setdefault(("trim", net), []).append(-200.85)
 router.y = row_y + 23.0 + 0.73
 channel("c0", ["rfp", "rfn", "stage1n", "stage1p", "biasgate", "tailmid", "ibmid", "loadbiasmid"])
 
@@ -245,7 +295,8 @@ router.tap("vdd", "c5", SPINE["vdd"])
 router.draw_tracks()
 
 # port labels
-PORTS = {"inp": "c2", "inn": "c2", "outp": "c1", "outn": "c1", "fbp": "cap", "fbn": "cap", "ib_ota": "cap", "en": "c2", "ib_cmfb": "c5"}
+PORTS = {"inp": "c2", "inn": "c2", "outp": "c1", "outn": "c1", "fbp": "cap", "fbn": "cap", "ib_ota": "cap", "en": "c2", "ib_cmfb": "c5",
+         **{net: "trim" for net in TRIM}}
 router.pins(PORTS, SPINE)
 
 drawing.save(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds", sys.argv[2] if len(sys.argv) > 2 else None)

@@ -223,6 +223,30 @@ class Router:
             self.terminal(top_net, below, last, y - 0.28)
         return x + units * (w + gap)
 
+    def bent_resistor(self, w, l, bends, units, x, y, start, end, start_channel, end_channel, gap=1.0):
+        """A resistor of bent rppd units in series, each with an odd number of bends so that
+        both its contacts lie at the bottom, joined contact to contact in Metal1; returns its
+        right edge. The first unit's left contact is start, the last unit's right contact end.
+        """
+        # legs side by side at the PCell's default bend spacing, 0.18 um
+        pitch = (bends + 1) * w + bends * 0.18 + gap
+        contacts = []
+        for k in range(units):
+            cell = self.drawing.place("rppd", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "b": bends}, x, y)
+            pads = sorted((box.left, box.bottom, box.right, box.top)
+                          for box in (shape.dbbox() for shape in cell.shapes(self.drawing.layer["Metal1"]).each()))
+            if len(pads) != 2 or pads[0][3] > 0 or pads[1][3] > 0:
+                raise ValueError("a bent rppd unit needs both contacts at its bottom: give it an odd number of bends")
+            contacts.append([(x + left, y + bottom, x + right, y + top) for left, bottom, right, top in pads])
+            x += pitch
+        for (_, right_pad), (left_pad, _) in zip(contacts, contacts[1:]):
+            self.drawing.rect("Metal1", right_pad[0], max(right_pad[1], left_pad[1]),
+                              left_pad[2], min(right_pad[3], left_pad[3]))
+        first, last = contacts[0][0], contacts[-1][1]
+        self.terminal(start, start_channel, (first[0] + first[2]) / 2, (first[1] + first[3]) / 2)
+        self.terminal(end, end_channel, (last[0] + last[2]) / 2, (last[1] + last[3]) / 2)
+        return x
+
     def sequence(self, devices, row, x=None, shift=0.0):
         """Devices side by side from x, or centred on shift; the row is kept, and its extent returned."""
         x = shift - sum(slot_width(d) for d in devices) / 2 if x is None else x

@@ -14,7 +14,8 @@ DIRECTIONS = {
     "channel": {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT", "fbp": "INOUT",
                 "fbn": "INOUT", "iref": "INPUT", "en": "INPUT", "clk": "INPUT", "cal_en": "INPUT",
                 "code5": "INPUT", "code4": "INPUT", "code3": "INPUT", "code2": "INPUT", "code1": "INPUT",
-                "code0": "INPUT", "cmp": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"},
+                "code0": "INPUT", "trim4": "INPUT", "trim3": "INPUT", "trim2": "INPUT", "trim1": "INPUT",
+                "trim0": "INPUT", "cmp": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"},
 }
 USES = {"vdd": "POWER", "vss": "GROUND"}
 
