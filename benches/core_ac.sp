@@ -1,11 +1,18 @@
 ORIT core transimpedance, core alone
 
 .include cells/core.spice
-xcore inp inn outp outn outp outn ib_ota ib_cmfb en vdd 0 core
+xcore inp inn outp outn outp outn ib_ota ib_cmfb en trim4 trim3 trim2 trim1 trim0 vdd 0 core
 
 * supply and enable
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
+
+* transimpedance trim at mid-code 16
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 * bias currents as the bias block gives them
 iota vdd ib_ota 10u

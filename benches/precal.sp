@@ -2,7 +2,7 @@ ORIT channel offset and DAC steps before calibration
 
 * channel first, bench sources after it, so each device keeps its mismatch draw
 .include cells/channel.spice
-xdut inp inn outp outn outp outn iref en clock_idle cal_en_idle code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
+xdut inp inn outp outn outp outn iref en clock_idle cal_en_idle code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 channel
 
 * supply, enable and reference current
 vsup vdd 0 {vdd}
@@ -10,6 +10,13 @@ ven enable 0 {vdd}
 ren enable en 50
 iref vdd iref 10u
 rref vdd iref 10meg
+
+* transimpedance trim at mid-code 16
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 * comparator idle
 vclock_idle clock_idle 0 0

@@ -2,7 +2,7 @@ ORIT comparator trip point inside the channel, with the channel's clock and stro
 
 * channel first, bench sources after it, so each device keeps its mismatch draw
 .include cells/channel.spice
-xdut inp inn outp outn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
+xdut inp inn outp outn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 channel
 
 * supplies, buffers on a bench supply of their own
 vdd vdd 0 {vdd}
@@ -11,6 +11,13 @@ vdigital vdigital 0 {vdd}
 * reference current
 iref vdd iref 10u
 rref vdd iref 10meg
+
+* transimpedance trim at mid-code 16
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 * clock and enable through 50 Ohm, as in the channel bench, but enabled from the start
 vclock clock_source 0 pulse(0 {vdd} 0.5u 200p 200p 0.4998u 1u)

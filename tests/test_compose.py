@@ -54,7 +54,7 @@ def test_probes_name_the_channel_instances(tmp_path):
     assert 'echo "late_dvth_mv = $&late_dvth"' in probes
 
 
-FLAT = """.subckt channel inp inn outp outn fbp fbn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd vss
+FLAT = """.subckt channel inp inn outp outn fbp fbn iref en clk cal_en code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 cmp vdd vss
 Xm0 vss en xbias_en_b vss sg13_lv_nmos w=5e-07 l=0.13u m=1
 Xm1 xcomparator_tail outp xcomparator_xp vss sg13_lv_nmos w=2e-06 l=0.5u m=8
 .ends

@@ -3,7 +3,7 @@ import pytest
 from benches import headroom, noise_breakdown
 from benches.lib import compose
 
-NETLIST = """.subckt core inp inn outp outn fbp fbn ib_ota ib_cmfb en vdd vss
+NETLIST = """.subckt core inp inn outp outn fbp fbn ib_ota ib_cmfb en trim4 trim3 trim2 trim1 trim0 vdd vss
 Xm0 vss bg mid vss sg13_lv_nmos w=6e-06 l=4u m=3
 Xm1 bg bg mid vss sg13_lv_nmos w=6e-06 l=1u m=8
 .ends
@@ -80,7 +80,7 @@ def test_breakdown_that_does_not_add_up_fails():
         noise_breakdown.breakdown(noise_values(3e-12, 2e-12, 5e-12), {})
 
 
-FLAT = """.subckt channel inp inn outp outn fbp fbn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd vss
+FLAT = """.subckt channel inp inn outp outn fbp fbn iref en clk cal_en code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 cmp vdd vss
 Xm0 vss xcore_bg xcore_mid vss sg13_lv_nmos w=6e-06 l=4u m=3
 Xm1 xdac_drain0 xdac_line vdd vdd sg13_lv_pmos w=1.2e-06 l=4u m=1
 Xm2 xbias_en_b en vss vss sg13_lv_nmos w=5e-07 l=0.13u m=1

@@ -83,6 +83,7 @@ def test_channel_pins_take_their_directions_and_uses():
     assert list(blocks) == CHANNEL
     assert blocks["inp"] == ("INPUT", "SIGNAL")
     assert blocks["code0"] == ("INPUT", "SIGNAL")
+    assert blocks["trim0"] == ("INPUT", "SIGNAL")
     assert blocks["cmp"] == ("OUTPUT", "SIGNAL")
     assert blocks["outn"] == ("OUTPUT", "SIGNAL")
     assert blocks["fbp"] == ("INOUT", "SIGNAL")

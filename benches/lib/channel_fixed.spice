@@ -2,7 +2,7 @@
 * Include this first in a deck so each device keeps its mismatch draw. The OTA outputs are
 * joined to the feedback pins here.
 .include cells/channel.spice
-xdut inp inn outp outn outp outn iref en clock_idle cal_en_idle code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
+xdut inp inn outp outn outp outn iref en clock_idle cal_en_idle code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 channel
 
 * reference current
 iref vdd iref 10u
@@ -20,6 +20,14 @@ vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
+
+* transimpedance trim, mid-code 16 by default
+.param trim=16
+vtrim4 trim4 0 {vdd*(floor(trim/16) - 2*floor(trim/32))}
+vtrim3 trim3 0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
+vtrim2 trim2 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
+vtrim1 trim1 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
+vtrim0 trim0 0 {vdd*(trim - 2*floor(trim/2))}
 
 * next stage
 cloadp outp 0 1p

@@ -3,7 +3,7 @@
 * channel first, drivers after it, so each device keeps its mismatch draw; its OTA outputs
 * joined to its feedback pins
 .include cells/channel.spice
-xdut inp inn outp outn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
+xdut inp inn outp outn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 channel
 
 * supplies, drivers on a bench supply of their own
 vdd vdd 0 {vdd}
@@ -12,6 +12,13 @@ vdigital vdigital 0 {vdd}
 * reference current
 iref vdd iref 10u
 rref vdd iref 10meg
+
+* transimpedance trim at mid-code 16
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 * mixer: source impedance; each deck adds its own current
 rmixer inp inn 2k
