@@ -36,8 +36,8 @@ xtn0d tn0c tn0 vss rppd w=0.5u l=19.6u b=11
 
 * trim switches at the virtual grounds
 * PMOS in a well tied to its source: with no body effect the gate at 0 has about 0.6 V of Vsg at
-* ss_cold, where an NMOS gated from vdd hardly turns on. 24u on a 125 kOhm branch is about 0.8 kOhm
-* at ss_cold (0.6%), and each switch is sized to its branch so that the ratios keep.
+* ss_cold, where an NMOS gated from vdd hardly turns on. 24u on one unit is about 0.6 kOhm at
+* ss_cold (0.44%), and each switch is sized to its branch so that the ratios keep.
 xsp4 tp4 trim4 inp inp sg13_lv_pmos w=24u l=0.13u ng=4
 xsp3 tp3 trim3 inp inp sg13_lv_pmos w=12u l=0.13u ng=2
 xsp2 tp2 trim2 inp inp sg13_lv_pmos w=24u l=0.13u ng=4

@@ -44,6 +44,7 @@ from the cell's lower-left corner. The cell is 454 × 756 µm.
 | cal_en | in | Metal3 | (0.51, 296.27) | comparator clock enable, from orit_cal |
 | code0 to code5 | in | Metal3 | (0.51, 297.07) to (0.51, 301.07), 0.8 µm apart | DAC code, true polarity, from orit_cal |
 | clk | in | Metal3 | (0.51, 301.87) | 1 MHz calibration clock, CMOS levels |
+| trim0 to trim4 | in | Metal3 | (0.51, 466.13) to (0.51, 462.93), 0.8 µm apart | transimpedance trim, true polarity; code 16 is the untrimmed transimpedance, and each code up raises it by about 0.25% |
 | cmp | out | Metal3 | (0.51, 302.67) | comparator decision, 1 when outp > outn at the last strobe |
 | vss, vdd | supply | Metal1, Metal2 | (207.00, 0.96), (247.00, 0.99) | 1.08 to 1.32 V |
 

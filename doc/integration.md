@@ -32,7 +32,9 @@ channel channel_i (.inp(inp_i), .inn(inn_i), .outp(outp_i), .outn(outn_i),
                    .fbp(outp_i), .fbn(outn_i), .iref(iref_i), .en(en), .clk(clk),
                    .cal_en(cal_en_i_buf), .code5(code_i_buf[5]), .code4(code_i_buf[4]),
                    .code3(code_i_buf[3]), .code2(code_i_buf[2]), .code1(code_i_buf[1]),
-                   .code0(code_i_buf[0]), .cmp(cmp_i), .vdd(vdd), .vss(vss));
+                   .code0(code_i_buf[0]), .trim4(trim_i[4]), .trim3(trim_i[3]),
+                   .trim2(trim_i[2]), .trim1(trim_i[1]), .trim0(trim_i[0]), .cmp(cmp_i),
+                   .vdd(vdd), .vss(vss));
 ```
 
 An I/Q pair is two such channels, each with its own orit_cal, iref, outputs and buffers. They
@@ -49,6 +51,7 @@ share vdd, vss, clk, en and rst_n, and both calibrate at the same time from the 
 | en | asynchronous, active high |
 | clk | 1 MHz, 50 % duty, CMOS levels, the same net as orit_cal's clk |
 | cal_en, code5 to code0 | from orit_cal through two inverters each |
+| trim4 to trim0 | the transimpedance trim code, static CMOS levels; code 16 (trim4 high, the others low) gives the untrimmed transimpedance |
 | cmp | to orit_cal's cmp input |
 | vdd, vss | 1.08 to 1.32 V |
 
@@ -104,9 +107,11 @@ them as logic.
 | cal_en | INPUT | Metal3 | (0.51, 296.27) | left | input |
 | code0 to code5 | INPUT | Metal3 | (0.51, 297.07) to (0.51, 301.07), 0.8 µm apart | left | input |
 | clk | INPUT | Metal3 | (0.51, 301.87) | left | input |
+| trim0 to trim4 | INPUT | Metal3 | (0.51, 466.13) to (0.51, 462.93), 0.8 µm apart | left | input |
 | cmp | OUTPUT | Metal3 | (0.51, 302.67) | left | output |
 
 The digital pins stand together on the left edge, so orit_cal is placed to the channel's left.
+The trim pins stand on the same edge 160 µm higher, level with the core's trim lines.
 Each feedback pin is 8 µm from its output pin, so the join at the level above is a short
 TopMetal2 strap.
 

@@ -87,11 +87,13 @@ static en stands between the lines that switch during calibration and the two bi
 | clk | Metal3 | (−226.5, −22.13) | left |
 | cmp | Metal3 | (−226.5, −21.33) | left |
 | iref | Metal3 | (−226.5, −288.9) | left |
+| trim4 to trim0 | Metal3 | (−226.5, 138.93) to (−226.5, 142.13), 0.8 µm pitch | left |
 
 The digital pins are one group of eleven on the left edge, level with the DAC's code tracks,
 so the code lines run straight out. Each pin is a datatype 2 box and a datatype 25 text on its
 metal in the top cell. The blocks' own labels stay in their cells, where signoff does not read
-them.
+them. The five trim pins stand apart, level with the core's trim lines, which run straight out
+on Metal3 across the bundle's verticals.
 
 ## DRC and LVS problems
 

@@ -15,7 +15,7 @@ of stage1n) on the left. From the bottom up:
 | band | devices | reason |
 | --- | --- | --- |
 | capacitor array | the eight Cf units in a 2 × 4 array, A B B A over B A A B, and one Cc at each end of the upper row | each side's four units share the array's centroid; the Miller capacitors mirror each other |
-| resistor row | the four Rf units interdigitated A B B A in the middle, each Rz beside its Cc, the OTA's bias resistor | Rf sits over the Cf plates it is in parallel with, and Rz next to its capacitor keeps millerp short |
+| resistor row | the four Rf units interdigitated A B B A in the middle, each Rz beside its Cc, the OTA's bias resistor, and each side's ten trim units and five trim switches | Rf sits over the Cf plates it is in parallel with, and Rz next to its capacitor keeps millerp short; the trim units share Rf's material and place, so the trim keeps Rf's temperature coefficient |
 | NMOS bias row | sinks, start-up mirrors, both halves of the tail, the bias and fixed-load reference stacks | every device sits on biasgate at W = 6 µm per finger, symmetric about the centre |
 | input-pair row | xm1p and xm1n in two-finger units, A B B A five times, with a dummy at each end; the small start-up and power-down switches outside | common centroid of the pair |
 | PMOS row | the 22 first-stage load fingers in one line with dummies at both ends and in the middle, xm2p and xm2n either side, switches outside | the centroids of the fixed loads, the controlled loads and the diode xmbp all fall on the centre line |
@@ -42,6 +42,7 @@ centre line, fbp right of it).
 | outp, outn | Metal3 | channel between the bias and input-pair rows |
 | fbp, fbn, ib_ota | Metal3 | channel above the capacitor array |
 | ib_cmfb | Metal3 | channel below the CMFB resistors |
+| trim4 to trim0 | Metal3 | left edge, in the resistor row |
 | vss, vdd | Metal2 | left and right spines |
 
 ## DRC and LVS problems
@@ -72,6 +73,11 @@ From `signoff run signoff/core.toml` on the extracted layout:
 | core.area_um2 | 130,746 µm² (402 × 325 µm) |
 | core.wiring_fF | 2,662 fF |
 | core_transimpedance | 79.83 dBΩ at tt, 78.93 to 80.64 dBΩ over the five corners (worst ff_cold) |
+
+With the transimpedance trim drawn in the resistor row (Transimpedance trim, Layout), the same
+run at commit 7b7031e gives core.area_um2 130,746 µm², core.wiring_fF 3,303 fF and
+core_transimpedance 79.826 dBΩ at tt and 78.925 to 80.636 dBΩ over the corners, with the trim
+tied to code 16.
 
 `signoff sim signoff/core.toml core_ac --schematic` gives the same transimpedance to 0.001 dB
 at every corner. The wiring capacitance per port, from the netlist of `signoff extract
