@@ -58,7 +58,8 @@ xmsr7 holdb_mid set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmsr8 holdb hold holdb_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * output inverter, cmp follows hold
-xmout1 cmp holdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmout2 cmp holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* Four fingers each hold cmp against the clock edges that reach it at the level above.
+xmout1 cmp holdb vss vss sg13_lv_nmos w=4u l=0.13u ng=4
+xmout2 cmp holdb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
 .ends comparator

@@ -9,4 +9,6 @@
 xota inp inn outp outn loadgate startup ib_ota en vdd vss ota
 xcmfb fbp fbn loadgate startup ib_cmfb en vdd vss cmfb
 xfb inp inn fbp fbn vss fbnet
+* antenna diode on en, the kit's dpantenna (cathode on the NWell at vdd)
+xantenna_en en vdd dpantenna w=0.78u l=0.78u
 .ends core

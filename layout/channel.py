@@ -82,12 +82,17 @@ wire("Metal3", -118.0, ib_y, ib_x, ib_y)
 # left bundle
 # Metal4 verticals beside the core carry the lines that several blocks share or that reach the
 # top; Metal3 lines join them to each block's track ends and to the pins on the left edge.
+# A vss shield runs between cmp and clk, and cmp leaves the cell 4.8 um above clk, because
+# clk's edges otherwise reach cmp through 44 fF at the edge on which orit_cal samples it.
 DIGITAL_Y = at("dac", "cal_en")[1]
 PITCH = 0.8
+CLK_Y, CMP_Y = round(DIGITAL_Y + 7 * PITCH, 3), round(DIGITAL_Y + 13 * PITCH, 3)
+TURN = round(max(at("comparator", net)[1] for net in ("cmp", "clk", "cal_en")) + 1.5, 3)
+SHIELD_X, SHIELD_Y = -214.0, TURN + 1.0
 BUNDLE = {
-    "cmp": (-214.0, [(at("comparator", "cmp"), 414.0)], round(DIGITAL_Y + 8 * PITCH, 3)),
-    "clk": (-213.0, [(at("comparator", "clk"), 415.0)], round(DIGITAL_Y + 7 * PITCH, 3)),
-    "cal_en": (-212.0, [(at("comparator", "cal_en"), 416.0)], None),
+    "cmp": (-215.0, [(at("comparator", "cmp"), TURN)], CMP_Y),
+    "clk": (-213.0, [(at("comparator", "clk"), TURN + 2.0)], CLK_Y),
+    "cal_en": (-212.0, [(at("comparator", "cal_en"), TURN + 3.0)], None),
     "en": (-211.0, [(at("core", "en"), None), (at("dac", "en"), None), (at("bias", "en"), None)], round(DIGITAL_Y - PITCH, 3)),
     "ib_ota": (-210.0, [(at("core", "ib_ota"), None), ((at("bias", "ib_ota")[0], GAP["ib_ota"]), None)], None),
     "ib_cmfb": (-209.0, [(at("core", "ib_cmfb"), None), ((at("bias", "ib_cmfb")[0], GAP["ib_cmfb"]), None)], None),
@@ -110,11 +115,49 @@ for net, (x, ends, pin_y) in BUNDLE.items():
         wire("Metal3", LEFT + 0.15, pin_y, x, pin_y)
         pin(net, "Metal3", LEFT + 0.5, pin_y)
 
+# shield between cmp and clk
+# Metal4 in the bundle from below cmp's pin to the top vss ring, and Metal3 above the
+# comparator to its vss rail's riser; Metal1 from the left vss ring ties its lower end.
+shield_low = CMP_Y - 2.0
+wire("Metal4", SHIELD_X, shield_low, SHIELD_X, TOP - 2.0)
+via(SHIELD_X, TOP - 2.0, "Metal1", "Metal4")
+wire("Metal1", LEFT + 2.0, shield_low, SHIELD_X, shield_low)
+via(SHIELD_X, shield_low, "Metal1", "Metal4")
+wire("Metal3", SHIELD_X, SHIELD_Y, -8.57, SHIELD_Y)
+via(SHIELD_X, SHIELD_Y, "Metal3", "Metal4")
+via(-8.57, SHIELD_Y, "Metal1", "Metal3")
+
 # DAC code lines and cal_en, straight out to the left edge
 for net in ["cal_en", "code0", "code1", "code2", "code3", "code4", "code5"]:
     x, y = at("dac", net)
     wire("Metal3", LEFT + 0.15, y, x, y)
     pin(net, "Metal3", LEFT + 0.5, y)
+
+
+# antenna diodes
+# The kit's antenna deck finds the digital input gates over Ant.b without a diode on their nets.
+# Each input gets a dpantenna under its Metal3 line, stacked up to the line. The kit's dantenna
+# would do for the deck, but its model stalls ngspice at sharp clock edges. A dpantenna must
+# sit in an NWell on vdd within 20 um of its tie (LU.a), and the kit's PCell leaves its Metal1
+# flush with the contacts, so a wider Metal1 square covers it (M1.c1).
+def antenna_diode(net, x, y):
+    drawing.place("dpantenna", {"w": "0.78u", "l": "0.78u"}, x - 0.39, y - 0.39)
+    rect("Metal1", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    via(x, y, "Metal1", "Metal3")
+
+
+# Staggered by 1.5 um along lines 0.8 um apart, so that neighbouring diodes keep their pSD spacing.
+for k, net in enumerate(["cal_en", "code0", "code1", "code2", "code3", "code4", "code5"]):
+    antenna_diode(net, -200.0 + 1.5 * k, at("dac", net)[1])
+antenna_diode("en", -215.6, BUNDLE["en"][2])
+antenna_diode("clk", -215.6, CLK_Y)
+
+# their NWell and its tie to the vdd ring
+TIE_Y = DIGITAL_Y - 3.8
+rect("NWell", -217.5, TIE_Y - 1.0, -189.5, CLK_Y + 1.0)
+drawing.tap("ntap1", -217.0, -190.0, TIE_Y - 0.5)
+wire("Metal1", LEFT + 8.0, TIE_Y, -216.5, TIE_Y, 0.8)
+via(LEFT + 8.0, TIE_Y, "Metal1", "Metal2", 2)
 
 # reference current
 x, y = at("bias", "iref")
@@ -148,9 +191,27 @@ wire("Metal2", at("bias", "vdd")[0], -247.0, VDD_RING, -247.0, 2.0)
 wire("Metal2", 20.0, 386.7, VDD_RING, 386.7, 1.0)
 wire("Metal1", -8.57, 410.4, -8.57, TOP - 2.0, 0.8)
 
-# supply pins on the bottom edge
-pin("vss", "Metal1", -20.0, BOTTOM + 1.0, 0.5)
-wire("Metal2", 20.0, BOTTOM + 8.0, 20.0, BOTTOM + 1.0, 2.0)
-pin("vdd", "Metal2", 20.0, BOTTOM + 1.0, 0.5)
+# supply lanes
+# On each side edge, the full height of the cell, a vss strap on TopMetal1 over the vss ring
+# and a vdd strap inside it over the vdd ring, each a pin. The LEF leaves TopMetal2 open above
+# them, so the top level's TopMetal2 stripes cross both and drop onto their own net. Stacks
+# down to the rings go wherever they keep clear of the lines that cross the rings.
+LANE, LANE_GAP, STACK_PITCH = 5.0, 1.7, 25.0
+for side in (-1, 1):
+    edge = LEFT if side < 0 else RIGHT
+    for net, offset, ring, low in (("vss", 0.0, 2.0, "Metal1"), ("vdd", LANE + LANE_GAP, 8.0, "Metal2")):
+        x1, x2 = sorted((edge - side * offset, edge - side * (offset + LANE)))
+        rect("TopMetal1", x1, BOTTOM, x2, TOP)
+        drawing.pin_box(net, "TopMetal1", x1, BOTTOM, x2, TOP)
+        x = edge - side * ring
+        above = ["Metal2", "Metal3", "Metal4", "Metal5"][1 if low == "Metal2" else 0:]
+        y = BOTTOM + ring
+        while y <= TOP - ring:
+            if all(drawing.clear(metal, x - 0.75, y - 0.75, x + 0.75, y + 0.75, 0.3) for metal in above):
+                via(x, y, low, "TopMetal1", 2)
+            y += STACK_PITCH
 
+# Drawn about the core's origin; the cell is moved whole so that its lower-left corner is at
+# (0, 0), where the flow's stream-out puts it under its LEF.
+drawing.move_to_origin()
 drawing.save(sys.argv[1] if len(sys.argv) > 1 else "build/gds/channel.gds", sys.argv[2] if len(sys.argv) > 2 else None)

@@ -119,7 +119,7 @@ COLUMNS = [
     (nmos(0.5, 0.13, 1, "holdb", "hold"), pmos(2, 0.13, 1, "holdb", "hold", "hold_mid")),
     (nmos(0.5, 0.13, 1, "set", "holdb"), pmos(2, 0.13, 1, "set", "holdb_mid", drain_side="outer")),
     (nmos(0.5, 0.13, 1, "hold", "holdb"), pmos(2, 0.13, 1, "hold", "holdb", "holdb_mid")),
-    (nmos(1, 0.13, 1, "holdb", "cmp"), pmos(2, 0.13, 1, "holdb", "cmp")),
+    (nmos(1, 0.13, 4, "holdb", "cmp"), pmos(2, 0.13, 4, "holdb", "cmp")),
 ]
 x = LOGIC_X
 for lower, upper in COLUMNS:

@@ -244,6 +244,17 @@ for net, x, y_from, channels in LINKS:
 router.tap("vdd", "c5", SPINE["vdd"])
 router.draw_tracks()
 
+# antenna diode on en
+# Judged alone, the core's en gates exceed the kit's Ant.b ratio, so en gets a dpantenna under
+# the end of its c2 track, left of its link, where the cell is free below Metal3. Its NWell
+# reaches up into the load row's, whose tie lies within 20 um (LU.a).
+diode_x, diode_y = -101.0, router.tracks["c2"]["en"]
+place("dpantenna", {"w": "0.78u", "l": "0.78u"}, diode_x - 0.39, diode_y - 0.39)
+rect("Metal1", diode_x - 0.3, diode_y - 0.3, diode_x + 0.3, diode_y + 0.3)
+via(diode_x, diode_y, "Metal1", "Metal3")
+rect("Metal3", diode_x - 0.2, diode_y - 0.15, -100.0, diode_y + 0.15)
+rect("NWell", diode_x - 0.7, diode_y - 0.7, -90.0, load_row["y"] - 1.0)
+
 # port labels
 PORTS = {"inp": "c2", "inn": "c2", "outp": "c1", "outn": "c1", "fbp": "cap", "fbn": "cap", "ib_ota": "cap", "en": "c2", "ib_cmfb": "c5"}
 router.pins(PORTS, SPINE)

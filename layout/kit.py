@@ -76,6 +76,23 @@ class Drawing:
         self.top.shapes(self.layout.layer(number, 2)).insert(pya.DBox(x - half, y - half, x + half, y + half))
         self.top.shapes(self.layout.layer(number, 25)).insert(pya.DText(net, x, y))
 
+    def pin_box(self, net, metal, x1, y1, x2, y2):
+        """A port over a whole rectangle of metal, named at its centre."""
+        number = LAYERS[metal][0]
+        self.top.shapes(self.layout.layer(number, 2)).insert(pya.DBox(x1, y1, x2, y2))
+        self.top.shapes(self.layout.layer(number, 25)).insert(pya.DText(net, (x1 + x2) / 2, (y1 + y2) / 2))
+
+    def clear(self, metal, x1, y1, x2, y2, space):
+        """True when no shape on metal, in this cell or below it, comes within space of the box."""
+        box = pya.DBox(x1 - space, y1 - space, x2 + space, y2 + space).to_itype(self.layout.dbu)
+        shapes = pya.Region(self.top.begin_shapes_rec_touching(self.layer[metal], box))
+        return (shapes & pya.Region(box)).is_empty()
+
+    def move_to_origin(self):
+        """Translate the whole cell so that its lower-left corner lies at (0, 0)."""
+        box = self.top.dbbox()
+        self.top.transform(pya.DTrans(-box.left, -box.bottom))
+
     def save(self, gds, png=None):
         """Write the GDS, and a picture of it with the kit's layer colours where png is given."""
         self.layout.write(gds)
