@@ -13,7 +13,7 @@ xbias iref en ib_ota ib_cmfb ib_dac vdd vss bias
 xdac inp inn code5 code4 code3 code2 code1 code0 ib_dac en cal_en vdd vss dac
 xcomparator outp outn clk cal_en cmp vdd vss comparator
 
-* antenna diodes on the digital inputs, the kit's dpantenna (cathode on the NWell at vdd)
+* antenna diodes at the digital input pins, the kit's dpantenna (cathode on the NWell at vdd)
 xantenna_en en vdd dpantenna w=0.78u l=0.78u
 xantenna_clk clk vdd dpantenna w=0.78u l=0.78u
 xantenna_cal_en cal_en vdd dpantenna w=0.78u l=0.78u
@@ -23,5 +23,10 @@ xantenna_code3 code3 vdd dpantenna w=0.78u l=0.78u
 xantenna_code2 code2 vdd dpantenna w=0.78u l=0.78u
 xantenna_code1 code1 vdd dpantenna w=0.78u l=0.78u
 xantenna_code0 code0 vdd dpantenna w=0.78u l=0.78u
+* and on the branches of en to the DAC and the bias block and of clk and cal_en to the comparator
+xantenna_en_dac en vdd dpantenna w=0.78u l=0.78u
+xantenna_en_bias en vdd dpantenna w=0.78u l=0.78u
+xantenna_clk_comparator clk vdd dpantenna w=0.78u l=0.78u
+xantenna_cal_en_comparator cal_en vdd dpantenna w=0.78u l=0.78u
 
 .ends channel

@@ -136,28 +136,47 @@ for net in ["cal_en", "code0", "code1", "code2", "code3", "code4", "code5"]:
 
 # antenna diodes
 # The kit's antenna deck finds the digital input gates over Ant.b without a diode on their nets.
-# Each input gets a dpantenna under its Metal3 line, stacked up to the line. The kit's dantenna
-# would do for the deck, but its model stalls ngspice at sharp clock edges. A dpantenna must
-# sit in an NWell on vdd within 20 um of its tie (LU.a), and the kit's PCell leaves its Metal1
-# flush with the contacts, so a wider Metal1 square covers it (M1.c1).
+# Each input gets a dpantenna under its Metal3 line at its pin, stacked up to the line, and each
+# Metal3 branch that reaches gates only through the Metal4 bundle gets one of its own, since
+# the deck credits a diode anywhere on the net although the branch's gates see their Metal3
+# without it while Metal3 is etched. The kit's dantenna would do for the deck, but its model
+# stalls ngspice at sharp clock edges. A dpantenna sits in an NWell on vdd within 20 um of its
+# tie (LU.a), and the kit's PCell leaves its Metal1 flush with the contacts, so a wider Metal1
+# square covers it (M1.c1).
+VDD_LEFT = LEFT + 8.0
+
+
 def antenna_diode(net, x, y):
     drawing.place("dpantenna", {"w": "0.78u", "l": "0.78u"}, x - 0.39, y - 0.39)
     rect("Metal1", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
     via(x, y, "Metal1", "Metal3")
 
 
-# Staggered by 1.5 um along lines 0.8 um apart, so that neighbouring diodes keep their pSD spacing.
+def diode_well(x1, x2, y1, y2, tie_y):
+    """NWell over diodes from x1 to x2 and y1 to y2, tied by an ntap strip at tie_y to the left vdd ring."""
+    rect("NWell", x1 - 0.5, min(y1, tie_y) - 1.0, x2 + 0.5, max(y2, tie_y) + 1.0)
+    drawing.tap("ntap1", x1, x2, tie_y - 0.5)
+    wire("Metal1", VDD_LEFT, tie_y, x1 + 0.5, tie_y, 0.8)
+    via(VDD_LEFT, tie_y, "Metal1", "Metal2", 2)
+
+
+# at the pins
+# cal_en and the codes in a staircase 1.5 um apart along lines 0.8 um apart, so that
+# neighbouring diodes keep their pSD spacing; en and clk beside the bundle
 for k, net in enumerate(["cal_en", "code0", "code1", "code2", "code3", "code4", "code5"]):
     antenna_diode(net, -200.0 + 1.5 * k, at("dac", net)[1])
 antenna_diode("en", -215.6, BUNDLE["en"][2])
 antenna_diode("clk", -215.6, CLK_Y)
+diode_well(-217.0, -190.0, BUNDLE["en"][2], CLK_Y, DIGITAL_Y - 3.8)
 
-# their NWell and its tie to the vdd ring
-TIE_Y = DIGITAL_Y - 3.8
-rect("NWell", -217.5, TIE_Y - 1.0, -189.5, CLK_Y + 1.0)
-drawing.tap("ntap1", -217.0, -190.0, TIE_Y - 0.5)
-wire("Metal1", LEFT + 8.0, TIE_Y, -216.5, TIE_Y, 0.8)
-via(LEFT + 8.0, TIE_Y, "Metal1", "Metal2", 2)
+# on the branches to the DAC's and the bias block's en, and to the comparator's clk and cal_en
+for block, tie in (("dac", -3.0), ("bias", 3.0)):
+    y = at(block, "en")[1]
+    antenna_diode("en", -200.0, y)
+    diode_well(-201.5, -196.0, y, y, y + tie)
+antenna_diode("clk", -30.0, TURN + 2.0)
+antenna_diode("cal_en", -28.5, TURN + 3.0)
+diode_well(-31.0, -27.0, TURN + 2.0, TURN + 3.0, TURN + 5.5)
 
 # reference current
 x, y = at("bias", "iref")
