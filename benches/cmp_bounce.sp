@@ -25,7 +25,7 @@ xcal_enb cal_en cal_en_b vdigital 0 sg13g2_inv_2
 vclock clock_source 0 pulse({vdd} 0 0.5u 50p 50p 0.49995u 1u)
 rclock clock_source clk 50
 
-* DAC at code 21, which cancels the 5 uA source offset
+* DAC at code 21
 vcode5 code5 0 {vdd}
 vcode4 code4 0 0
 vcode3 code3 0 {vdd}
@@ -33,9 +33,10 @@ vcode2 code2 0 0
 vcode1 code1 0 {vdd}
 vcode0 code0 0 0
 
-* mixer: the current that code 21 cancels, then 20 uA more one way or the other, about 200 mV
-* at the output, so that the comparator holds cmp high in one run and low in the other. The
-* 20 uA ramps in over 0.2 us, because at ss_cold no operating point was found with it there.
+* mixer: -5 uA, which code 21 cancels with cal_en high (0.6 mV at the output at tt), then 20 uA
+* more one way or the other, about 200 mV at the output, so that the comparator holds cmp high
+* in one run and low in the other. The 20 uA ramps in over 0.2 us, because at ss_cold no
+* operating point was found with it there from the start.
 .param side=1
 bmixer inn inp i = -5u + {side} * 20u * min(time / 0.2u, 1)
 rmixer inp inn 2k

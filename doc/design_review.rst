@@ -7,8 +7,10 @@ netlists and by short single-corner runs (10 to 14). The changes that followed w
 by reading, against the specification and the revised plan alone, with hand arithmetic and no
 simulation (15 to 18). The finished channel was reviewed by reading and single-corner runs
 (19), and the plan for drawing the remaining blocks and the channel as one cell by reading and
-hand arithmetic (21 to 23; 20 and 24 concern the I/Q pair, which is not built yet). Each
-finding below is kept with the run that now covers it.
+hand arithmetic (21 to 23; 20 and 24 concern the I/Q pair, which is not built yet). The
+channel as drawn was reviewed by reading its views and by short runs: single-corner decks of the
+extracted channel, the stock flow's OpenROAD and stream-out steps on a trial placement, and the
+kit's antenna deck (25 to 27). Each finding below is kept with the run that now covers it.
 Severity is fatal (the channel misses a row outright), serious (a row is at risk or a check
 would mislead) or minor.
 
@@ -215,6 +217,44 @@ would mislead) or minor.
        round. The comparator's moves the trip point that the model takes.
      - faults check: ``dac_carry_dnl_systematic`` (signoff/dac.toml), ``residual_model``
        and ``comparator_trip_offset`` (signoff/orit.toml and signoff/comparator.toml).
+   * - 25
+     - The channel's GDS lands away from its LEF at stream-out: drawn about a centre origin,
+       with ``ORIGIN 227 324`` and a bare ``FOREIGN`` in the LEF, the flow's def2stream puts
+       every pin label 227 um left of and 324 um below its LEF pin. The supply pins were 2 um
+       boxes on Metal1 and Metal2 under an obstruction of the whole cell, and the integration
+       note gave no power hook-up.
+     - fatal
+     - The cell is moved whole to its lower-left corner, and the LEF says ``ORIGIN 0 0`` and
+       ``FOREIGN channel 0 0``; layout/lef.py refuses any other corner. vdd and vss are
+       TopMetal1 straps along both side edges over the rings, with TopMetal2 left open above
+       them for the top level's stripes; the integration note gives the pdngen lines, checked
+       on a trial placement.
+     - tests/test_stream_out.py (the channel at a point off the origin, plain and mirrored,
+       through the flow's def2stream, every label inside its LEF pin), which failed on
+       commit 11f629d; the ``lef`` and ``rebuilt`` checks of signoff/channel.toml.
+   * - 26
+     - clk couples into cmp at the edge on which orit_cal samples it: the two ran side by side
+       on Metal4 for about 437 um with pins 0.8 um apart (44 fF), and a small inverter drove
+       cmp. With 50 ps clock edges, a kit buffer input and 15 fF on cmp, a low cmp rose by
+       0.33 to 0.40 of vdd at every corner.
+     - serious
+     - A vss shield between cmp and clk in the bundle and above the comparator, cmp's pin
+       4.8 um above clk's, and an output inverter of four fingers a side. The integration note
+       says that cmp is routed apart from clk.
+     - ``cmp_bounce`` row (bench ``cmp_bounce``, at most 0.15 of vdd) at every corner;
+       ``comparator_trip_offset`` in signoff/comparator.toml.
+   * - 27
+     - The channel breaks the kit's antenna rules: its antenna deck finds 24 gates over Ant.b
+       on the digital inputs (the DAC's code and cal_en inverters, the comparator's clk and
+       cal_en, en in the core and the bias block), and the LEF gives no antenna areas.
+     - serious
+     - A dpantenna at each digital input's pin and on each Metal3 branch that reaches gates
+       only through the Metal4 bundle, one in the core on en, all in the schematics;
+       ANTENNAGATEAREA and ANTENNADIFFAREA on every signal pin of the LEF. The kit's dantenna
+       was dropped because its model stalls ngspice at sharp clock edges.
+     - ``antenna_violations`` row (bench ``antenna``, the kit's deck on the core, DAC,
+       comparator, bias block and channel, at most 0); tests/test_antenna.py for its report
+       reader; LVS of signoff/channel.toml and signoff/core.toml.
 
 The review of the changes also worked these cases through and found them holding: the loop
 break at the split core pins opens the Rf and Cf path and the CM sense once each and keeps the

@@ -25,8 +25,9 @@ The Q channel is a second instance.
 
 The channel is drawn as one cell of 454 × 756 µm (layout/channel.py): the comparator at the
 top, the core in the middle, the DAC and the bias block below it, inside a vdd and vss ring.
-The mixer's inputs and the supplies leave at the bottom edge, the outputs and the feedback
-pins at the top and the digital pins for orit_cal at the left. The OTA's outputs (outp, outn)
+The mixer's inputs leave at the bottom edge, the outputs and the feedback pins at the top, the
+digital pins for orit_cal at the left, and the supplies as TopMetal1 strips along both side
+edges, where a top level's TopMetal2 grid reaches them. The OTA's outputs (outp, outn)
 and the feedback side (fbp, fbn) are separate pins, which the level above joins, so that a
 loop-break bench can open the loop there. doc/integration.md says how the channel and
 orit_cal are placed together, and lef/channel.lef and cells/channel.v are the views a digital
@@ -37,7 +38,7 @@ top level places the channel by.
 | core | DAC | comparator | bias block |
 | --- | --- | --- | --- |
 | ![core layout](doc/plots/core_layout.png) | ![DAC layout](doc/plots/dac_layout.png) | ![comparator layout](doc/plots/comparator_layout.png) | ![bias layout](doc/plots/bias_layout.png) |
-| 402 × 325 µm | 209 × 226 µm | 72 × 41 µm | 217 × 72 µm |
+| 402 × 325 µm | 209 × 226 µm | 73 × 41 µm | 217 × 72 µm |
 
 The channel meets every row of its specification at the five locked corners, tt (1.2 V, 27 C),
 ss_cold and ss_hot (1.08 V, -40 and 125 C), ff_cold and ff_hot (1.32 V, -40 and 125 C), on the

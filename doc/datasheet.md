@@ -44,8 +44,9 @@ from the cell's lower-left corner. The cell is 454 × 756 µm.
 | cal_en | in | Metal3 | (0.51, 296.27) | comparator clock enable, from orit_cal |
 | code0 to code5 | in | Metal3 | (0.51, 297.07) to (0.51, 301.07), 0.8 µm apart | DAC code, true polarity, from orit_cal |
 | clk | in | Metal3 | (0.51, 301.87) | 1 MHz calibration clock, CMOS levels |
-| cmp | out | Metal3 | (0.51, 302.67) | comparator decision, 1 when outp > outn at the last strobe |
-| vss, vdd | supply | Metal1, Metal2 | (207.00, 0.96), (247.00, 0.99) | 1.08 to 1.32 V |
+| cmp | out | Metal3 | (0.51, 306.67) | comparator decision, 1 when outp > outn at the last strobe |
+| vss | supply | TopMetal1 | strips x 0 to 5 and 449 to 454, full height | ground, through the left and right edges |
+| vdd | supply | TopMetal1 | strips x 6.7 to 11.7 and 442.3 to 447.3, full height | 1.08 to 1.32 V, through the left and right edges |
 
 orit_cal adds rst_n, its asynchronous clear (active low), and done, which rises when the
 calibration ends and holds until en falls. Its code[5:0] and cal_en reach the channel through

@@ -13,14 +13,16 @@ finger-merged extraction. The cell is 454 × 756 µm and is judged alone by sign
 
 ## Floorplan
 
-Coordinates are the channel's own, in µm, with the core at its own origin (x = 0 on its centre
-line, y = 0 at the bottom of its capacitor array).
+Coordinates are those in which layout/channel.py draws, in µm, with the core at its own origin
+(x = 0 on its centre line, y = 0 at the bottom of its capacitor array). The script then moves
+the whole cell by (227, 324), so that its lower-left corner is at (0, 0) in the GDS and in the
+LEF (Stream-out origin).
 
 | block | placement | extent (x, y) | reason |
 | --- | --- | --- | --- |
 | core | as drawn, at (0, 0) | −201 to 201, −0.6 to 324.6 | the centre of the cell |
 | DAC | as drawn, at (0, −232) | −104.7 to 104.7, −232.6 to −6.4 | right under the core's capacitor array, whose TopMetal2 lines carry inp and inn; the DAC's output tracks are near its top |
-| comparator | mirrored about the 45° line, at (0, 340) | −20.7 to 20.7, 339.9 to 411.8 | above the core, on its centre line between outp and outn, with its inputs facing down and its logic pins facing up |
+| comparator | mirrored about the 45° line, at (0, 340) | −20.7 to 20.7, 339.9 to 413.3 | above the core, on its centre line between outp and outn, with its inputs facing down and its logic pins facing up |
 | bias | as drawn, at (0, −310) | −111.0 to 106.0, −310.2 to −238.6 | under the DAC, next to the DAC's ib track; its ib_ota and ib_cmfb lines carry DC only, so they can be long |
 
 The gaps are 5.8 µm between core and DAC, 6.0 µm between DAC and bias (where the three bias
@@ -66,8 +68,10 @@ at the level above.
 
 The digital lines, en and two of the bias lines run in a bundle of Metal4 verticals at 1 µm
 pitch between the vdd ring and the core's left side, with Metal3 lines out to each block's track
-ends and to the pins. From the left they are cmp, clk, cal_en, en, ib_ota and ib_cmfb, so the
-static en stands between the lines that switch during calibration and the two bias lines.
+ends and to the pins. From the left they are cmp, a vss shield, clk, cal_en, en, ib_ota and
+ib_cmfb, so the static en stands between the lines that switch during calibration and the two
+bias lines, and clk's edges do not reach cmp (cmp and clk). Above the comparator the shield
+continues on Metal3 between the two lines' runs to the bundle.
 
 ## Ports
 
@@ -75,8 +79,8 @@ static en stands between the lines that switch during calibration and the two bi
 | --- | --- | --- | --- |
 | inp | TopMetal2 | (−129.4, −323) | bottom |
 | inn | TopMetal2 | (129.4, −323) | bottom |
-| vss | Metal1 (ring) | (−20, −323) | bottom |
-| vdd | Metal2 (tab from the ring) | (20, −323) | bottom |
+| vss | TopMetal1 strap over the vss ring | x −227 to −222 and 222 to 227, full height | left and right |
+| vdd | TopMetal1 strap over the vdd ring | x −220.3 to −215.3 and 215.3 to 220.3, full height | left and right |
 | outp | TopMetal2 | (−155, 431) | top |
 | outn | TopMetal2 | (155, 431) | top |
 | fbp | TopMetal2 | (−163, 431) | top |
@@ -85,13 +89,14 @@ static en stands between the lines that switch during calibration and the two bi
 | cal_en | Metal3 | (−226.5, −27.73) | left |
 | code0 to code5 | Metal3 | (−226.5, −26.93) to (−226.5, −22.93), 0.8 µm pitch | left |
 | clk | Metal3 | (−226.5, −22.13) | left |
-| cmp | Metal3 | (−226.5, −21.33) | left |
+| cmp | Metal3 | (−226.5, −17.33) | left |
 | iref | Metal3 | (−226.5, −288.9) | left |
 
 The digital pins are one group of eleven on the left edge, level with the DAC's code tracks,
-so the code lines run straight out. Each pin is a datatype 2 box and a datatype 25 text on its
-metal in the top cell. The blocks' own labels stay in their cells, where signoff does not read
-them.
+so the code lines run straight out; cmp stands 4.8 µm above clk. Each digital input has a
+dpantenna under its line (Antenna diodes). Each pin is a datatype 2 box and a datatype 25 text
+on its metal in the top cell. The blocks' own labels stay in their cells, where signoff does not
+read them.
 
 ## DRC and LVS problems
 

@@ -3,7 +3,7 @@
 The comparator (subcircuit `comparator` of cells/comparator.spice) is drawn as one cell by
 layout/comparator.py with the kit's PCells and the drawing primitives of layout/kit.py.
 `make build/gds/comparator.gds` writes the GDS and doc/plots/comparator_layout.png, and
-signoff/comparator.toml judges the cell alone. The cell is 71.96 × 41.48 µm.
+signoff/comparator.toml judges the cell alone. The cell is 73.49 × 41.48 µm, 1.53 µm wider than at first since its output inverter has four fingers a side (cmp and clk).
 
 Any difference between the two sides of the StrongARM latch becomes trip offset, and the latch
 is very sensitive to it. With one extra femtofarad on xn the trip point moves by 2.8 mV at tt,
