@@ -2,7 +2,7 @@ ORIT channel: cmp at the rising clk edge with 50 ps clock edges and a top-level 
 
 * channel first, bench sources after it, so each device keeps its mismatch draw
 .include cells/channel.spice
-xdut inp inn outp outn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 cmp vdd 0 channel
+xdut inp inn outp outn outp outn iref en clk cal_en code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 cmp vdd 0 channel
 
 * supplies, buffers on a bench supply of their own
 vdd vdd 0 {vdd}
@@ -32,6 +32,13 @@ vcode3 code3 0 {vdd}
 vcode2 code2 0 0
 vcode1 code1 0 {vdd}
 vcode0 code0 0 0
+
+* trim at mid-code 16
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 * mixer: -5 uA, which code 21 cancels with cal_en high (0.6 mV at the output at tt), then 20 uA
 * more one way or the other, about 200 mV at the output, so that the comparator holds cmp high
