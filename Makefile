@@ -18,12 +18,16 @@ gmid: build/gmid/nmos_tt.csv
 build/gmid/nmos_tt.csv: gmid/sweep.py | $(PYTHON)
 	$(PYTHON) gmid/sweep.py --out build/gmid
 
-# calibration logic for d_cosim
-rtl: build/rtl/orit_cal.vvp
+# calibration logic for d_cosim: one channel's, and the pair's behind one instance
+rtl: build/rtl/orit_cal.vvp build/rtl/orit_pair.vvp
 
 build/rtl/orit_cal.vvp: rtl/orit_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+build/rtl/orit_pair.vvp: rtl/orit_pair.sv rtl/orit_cal.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s orit_pair -o $@ $^
 
 # block layouts and their pictures
 PYTHON_EXE ?= python3

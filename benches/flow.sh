@@ -1,11 +1,11 @@
 #!/bin/sh
-# orit_cal through the kit's stock OpenROAD flow
+# orit_pair through the kit's stock OpenROAD flow
 set -e
 cd "$(dirname "$0")/.."
 
-results=build/flow/results/ihp-sg13g2/orit_cal/base
-logs=build/flow/logs/ihp-sg13g2/orit_cal/base
-reports=build/flow/reports/ihp-sg13g2/orit_cal/base
+results=build/flow/results/ihp-sg13g2/orit_pair/base
+logs=build/flow/logs/ihp-sg13g2/orit_pair/base
+reports=build/flow/reports/ihp-sg13g2/orit_pair/base
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
 
 fail() {
@@ -28,7 +28,7 @@ fi
 slack() {
   corner=$1
   out=build/flow/slack_$corner.log
-  ORIT_LIBERTY=$2 ORIT_RESULTS=$results ORIT_SDC_FILE=flow/orit_cal.sdc \
+  ORIT_LIBERTY=$2 ORIT_RESULTS=$results ORIT_SDC_FILE=flow/orit_pair.sdc \
     openroad -no_init -no_splash -exit -threads 1 flow/slack.tcl > "$out" 2>&1 ||
     fail "openroad failed at the $corner corner, see $out"
   grep -q '^Found 0 unannotated drivers' "$out" || fail "parasitics incomplete at the $corner corner"

@@ -1,5 +1,5 @@
 #!/bin/sh
-# orit_cal from RTL to routed layout in the stock flow, into build/flow
+# orit_pair from RTL to routed layout in the stock flow, into build/flow
 set -e
 
 root=$(cd "$(dirname "$0")/.." && pwd)

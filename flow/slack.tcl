@@ -1,4 +1,4 @@
-# worst setup and hold slack of the routed orit_cal at one corner
+# worst setup and hold slack of the routed orit_pair at one corner
 read_liberty $::env(ORIT_LIBERTY)
 read_db $::env(ORIT_RESULTS)/6_final.odb
 

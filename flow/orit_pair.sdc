@@ -1,10 +1,11 @@
-# orit_cal at 1 MHz
-current_design orit_cal
+# orit_pair at 1 MHz
+current_design orit_pair
 
 set clk_period 1000.0
 set io_fraction 0.2
 
-create_clock -name clk -period $clk_period [get_ports clk]
+# clk is bit 0 of the input vector
+create_clock -name clk -period $clk_period [get_ports {inputs[0]}]
 
 # 5% derate, early and late, on cells and nets
 set_timing_derate -early 0.95
