@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/orit.sim.channel/spec/channel/tt
 
-.PHONY: all calibrate test pytest signoff gmid rtl layout extract lef yield headroom clean
+.PHONY: all calibrate test pytest signoff gmid rtl layout extract lef yield headroom pair_ac crosstalk clean
 
 all: calibrate
 
@@ -70,13 +70,25 @@ yield: $(PYTHON) rtl extract
 	$(PYTHON) -m model.calibration_yield $(YIELD_RUN)/spec/cal_yield --corners ss_cold ss_hot --count 10000 --out $(YIELD_RUN) | tee $(YIELD_RUN)/yield.txt
 	$(PYTHON) scripts/plot_residuals.py $(YIELD_RUN) build/plots/residuals.png
 
+# gain and phase of q against i at 100 kHz, and the image rejection they allow, on 40 pair samples a corner
+PAIR_AC_RUN := build/pair_ac
+pair_ac: $(PYTHON) extract
+	signoff sim signoff/iq.toml pair_ac --corner ss_cold,ss_hot --samples 40 --out $(PAIR_AC_RUN)
+	$(PYTHON) scripts/plot_pair_ac.py $(PAIR_AC_RUN)/spec/pair_ac build/plots/pair_ac.png > $(PAIR_AC_RUN)/pair_ac.txt
+	cat $(PAIR_AC_RUN)/pair_ac.txt
+	@echo "plot: build/plots/pair_ac.png"
+
+# q idle at mid-scale while i calibrates and amplifies a tone, at tt and ff_hot
+CROSSTALK_RUN := build/crosstalk
+crosstalk: $(PYTHON) rtl extract
+	signoff sim signoff/iq.toml crosstalk --corner tt,ff_hot --samples 0 --out $(CROSSTALK_RUN)
+
 # saturation margin of every device at ss_cold and ff_hot, into doc/notes/channel-headroom.md
 headroom: $(PYTHON) rtl extract
 	signoff sim signoff/orit.toml headroom --corner ss_cold,ff_hot --samples 0 --out build/headroom
 	$(PYTHON) scripts/headroom_table.py build/headroom/spec/headroom doc/notes/channel-headroom.md
 
-# the stream-out test places the drawn channel
-pytest: $(PYTHON) build/gds/channel.gds
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
 # signoff splits its jobs evenly among the planted faults, which run after the rows, so the

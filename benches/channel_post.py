@@ -16,7 +16,8 @@ TONE_PERIODS = 2
 TONE_SETTLE = 2e-6
 SOURCE_OFFSET = 5e-6
 CODE_STEP = 1e-6
-CODES = ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+CODE_BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
+CODES = [f"v({bit})" for bit in CODE_BITS]
 MIDSCALE = 31.5
 TOP_CODE = 63
 
@@ -35,19 +36,23 @@ def expected_code(source_offset, code_step):
     return min(TOP_CODE, max(0, math.floor(position)))
 
 
-def calibration(path, vdd, window_end=None, enables=1):
+def calibration(path, vdd, window_end=None, enables=1, channel="", source_offset=SOURCE_OFFSET, supply="i(vdd)"):
     """Calibration time, residual, supply current and final code of a channel record.
 
     en must rise enables times before done, and the calibration time counts from its last rise.
+    channel is the suffix of the channel's own nets in a pair's record (_i, _q), and a record
+    with no supply of the channel's own gives supply=None.
     """
-    names = ["v(outp)", "v(outn)", "v(en)", "v(done)", "i(vdd)"] + CODES
+    codes = [f"v({bit}{channel})" for bit in CODE_BITS]
+    outp, outn, done_net = f"v(outp{channel})", f"v(outn{channel})", f"v(done{channel})"
+    names = [outp, outn, "v(en)", done_net] + ([supply] if supply else []) + codes
     data = wf.read_wrdata(path, names)
     time = data["time"]
-    vout = data["v(outp)"] - data["v(outn)"]
+    vout = data[outp] - data[outn]
     half = vdd / 2
 
     first = wf.crossing(time, data["v(en)"], half, rising=True)
-    done = wf.crossing(time, data["v(done)"], half, rising=True, after=first)
+    done = wf.crossing(time, data[done_net], half, rising=True, after=first)
     rises = [rise for rise in wf.crossings(time, data["v(en)"], half, rising=True) if rise < done]
     if len(rises) != enables:
         raise wf.MeasurementError(f"en rose {len(rises)} times before done, not {enables}")
@@ -58,19 +63,19 @@ def calibration(path, vdd, window_end=None, enables=1):
         raise wf.MeasurementError(f"calibration ended at {done * 1e6:.2f} us, too late for the residual window")
 
     residual = wf.mean(time, vout, window_start, window_stop)
-    supply = -wf.mean(time, data["i(vdd)"], window_start, window_stop)
-    levels = [float(wf.resample(time, data[name], done + 0.5e-6, done + 0.6e-6, 2)[1][0]) for name in CODES]
+    levels = [float(wf.resample(time, data[name], done + 0.5e-6, done + 0.6e-6, 2)[1][0]) for name in codes]
 
     # 2Rf of offset over Rf a code step leaves the expected code independent of Rf
-    expected = expected_code(SOURCE_OFFSET, CODE_STEP)
+    expected = expected_code(source_offset, CODE_STEP)
     figures = {
         "done_us": (done - enabled) * 1e6,
         "residual_mv": abs(residual) * 1e3,
         "residual_signed_mv": residual * 1e3,
-        "idd_ma": supply * 1e3,
-        "final_code": wf.decode(levels, half),
-        "expected_code": expected,
     }
+    if supply:
+        figures["idd_ma"] = -wf.mean(time, data[supply], window_start, window_stop) * 1e3
+    figures["final_code"] = wf.decode(levels, half)
+    figures["expected_code"] = expected
     return figures, time, vout
 
 
