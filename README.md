@@ -46,24 +46,30 @@ channel drawn as one cell and simulated from its flat extraction, routes between
 included, with its parallel fingers merged. Each of the four analog blocks is drawn by its own
 script in layout/ and judged alone by its own configuration, and so is the channel, with its
 LEF. The stretch noise row is missed (4.22 against 4 pA/√Hz at tt). doc/datasheet.md has the
-channel's pins, timing, every row with its worst figure and the curves. The figures there and
-below come from the CI run (`.ci/run` on a clean clone) of commit de05428 on 2026-12-23, in
-which `signoff run` ended SIGNOFF PASS on every configuration: orit, channel, core, dac,
-comparator and bias.
+channel's pins, timing, every row with its worst figure and the curves. The channel figures
+below come from the CI run (`.ci/run` on a clean clone, empty HOME) of commit 5b057fb on
+2026-12-23, in which `signoff run` ended SIGNOFF PASS on every configuration: orit, channel,
+core, dac, comparator and bias. The channel then had its trim and its integration fixes but
+the pair's configuration did not yet exist, and the flow still placed orit_cal alone.
 
 | row | limit | worst |
 | --- | --- | --- |
-| transimpedance at 100 kHz | 78 to 82 dBΩ | 78.93 dBΩ (ff_cold) |
-| -3 dB bandwidth | ≥ 1.0 MHz | 1.129 MHz (ss_hot) |
-| loop phase margin | ≥ 55° | 66.5° (ff_cold) |
-| input noise at 100 kHz | ≤ 6 pA/√Hz | 5.42 pA/√Hz (ff_hot) |
+| transimpedance at 100 kHz, trim 16 | 78 to 82 dBΩ | 78.93 dBΩ (ff_cold) |
+| transimpedance at trim codes 0 and 31 (own) | 78 to 82 dBΩ | 78.58 (ff_cold) and 80.95 dBΩ (ss_hot) |
+| trim step, codes 0 to 31 (own) | 0.1 to 0.4% | 0.228 (ss_hot) to 0.290% (ff_cold) |
+| -3 dB bandwidth | ≥ 1.0 MHz | 1.131 MHz (ss_hot) |
+| loop phase margin, trim 16, 0 and 31 | ≥ 55° | 66.4° (ff_cold, code 0) |
+| CM loop phase margin | ≥ 45° | 58.5° (ff_hot) |
+| input noise at 100 kHz, trim 16, 0 and 31 | ≤ 6 pA/√Hz | 5.47 pA/√Hz (ff_hot, code 0) |
 | calibration done after enable | ≤ 10 µs | 8.50 µs |
 | residual offset after calibration | ≤ 15 mV | 2.61 mV (ss_cold) |
 | calibration after a 0.3 µs en-low pulse in the search (own) | done ≤ 10 µs, ≤ 15 mV | 8.60 µs, 2.61 mV |
 | residual within 15 mV, model, 40 samples at ss_cold and ss_hot | share ≥ 0.95 | 1.00 at both |
-| model against transistors, 3 samples at each slow corner | ≤ 5 mV | 0.22 mV, same code on all six |
+| model against transistors, 3 samples at each slow corner | ≤ 5 mV | 0.23 mV |
 | supply current at tt | ≤ 1.0 mA | 0.850 mA |
 | HD3 at 0.8 Vpp (stretch) | ≤ -50 dBc | -78.6 dBc |
+| cmp bounce at a rising clk edge with 50 ps edges (own) | ≤ 15% of vdd | 0.27% (ss_hot) |
+| antenna violations, kit deck on every drawn cell (own) | 0 | 0 |
 | orit_cal slack, slow and fast corner, 5% derate | ≥ 0 ns | 0.275 and 0.116 ns |
 | router violations | 0 | 0 |
 
@@ -73,13 +79,48 @@ The search ends on code 22 at tt, which a hand calculation of the centred search
 the 5 µA source offset. An en-low pulse at any moment aborts the search at once, and a full
 search follows the next rise of en (doc/notes/enable-glitch.md). The calibration model in
 model/ is fed by each sample's short benches (doc/notes/model.md) and agrees with the full
-transient to within 0.22 mV on the six samples that run both. `make yield` at the same commit drew 10,000
+transient to within 0.23 mV on the six samples that run both. `make yield` at commit de05428 drew 10,000
 channels at each slow corner from the 40 measured samples; all ended within 15 mV (Wilson 95%
 interval 99.96 to 100%), and 99.77% within 10 mV at ss_hot (doc/datasheet.md).
 
-That run took 14.9 minutes on 8 cores, and the plots come from it. Simulating the channel from
+That run took 24.4 minutes on 8 cores (174 CPU minutes). The plots come from the CI run of
+de05428, before the trim, and were not redrawn. Simulating the channel from
 a netlist with its parallel fingers merged, not one device a finger, keeps CI short
 (doc/notes/ci-time.md).
+
+## The I/Q pair
+
+The receiver uses ORIT twice, as its I and Q channels. cells/pair.spice holds two drawn
+channels, i and q, on one vdd, vss, clk and en, each with its own iref, inputs, outputs, code,
+cal_en, cmp and trim. rtl/orit_pair.sv holds one orit_cal for each channel behind one input and
+one output vector, because ngspice runs one Icarus simulation at a time, and it is also the top
+that the OpenROAD flow places. Each channel has a 5-bit transimpedance trim (trim4 to trim0):
+binary rppd branches beside Rf, switched by PMOS at the virtual grounds, about 0.25% a code,
+with code 16 at the untrimmed transimpedance (doc/notes/trim.md). The start-up I/Q gain
+calibration that will set q's trim (detector, search logic and model) is not built yet, and
+signoff/pending lists it.
+
+```
+          supply network (ring 6.5/8.5 Ohm, bond wire 2 nH, pad 0.35 pF)
+                 |                                   |
+   mixer i --> [ channel i ] -- outp_i, outn_i        |
+   mixer q --> [ channel q ] -- outp_q, outn_q        |
+                 ^ clk, en shared                     |
+        orit_pair (two orit_cal): cmp_i, cmp_q -> code_i, code_q, cal_en, done
+```
+
+signoff/iq.toml judges the pair on the drawn channel's flat extraction. In its bench pair_cal
+both channels calibrate at once from one clock, with +5 µA of source offset on i and -5 µA on q,
+every driver fed through the supply network. `signoff sim signoff/iq.toml pair_cal --corner
+ss_cold` at commit f39b54b ended with both channels done at 8.50 µs, residuals of 2.69 mV and
+codes 22 (i) and 41 (q), 7.9 CPU minutes. Each channel alone ends on the same code: 22 for i in
+the channel bench, and 41 for q in one run of the channel deck with the offset reversed, at tt on
+the channel before its trim. The other corners are in the CI run of the
+submitted commit (`issues ci`); on the channel before its trim they gave 8.50 µs and 0.87 to
+2.34 mV (doc/notes/pair.md). Gain and phase between i and q over mismatch (`make pair_ac`)
+and crosstalk (`make crosstalk`) are make targets whose results are not yet recorded, and
+signoff/pending says so. The crosstalk bench's post-processing stops at tt on the count of
+idle strobes before the tone.
 
 ## Set-up and use
 

@@ -79,3 +79,9 @@ sample draws different values than before, so every sampled figure moved within 
 - `.ci/run` on a clean clone of commit de05428, with the channel drawn as one cell and
   simulated from its flat extraction (882 MOS fingers merged into 187 devices): green in
   14.9 minutes.
+- `.ci/run` on a clean clone of commit 5b057fb, with the trim, the antenna bench and the cmp
+  bounce deck: green in 24.4 minutes, 174 CPU minutes, while a pair_cal run shared the machine.
+  New benches a corner: trim_ac about 23 CPU seconds, cmp_bounce 14 to 16 s, the antenna deck
+  about 20 s a cell once, pair_cal 2.2 to 3.2 CPU minutes alone (7.9 on the loaded machine at
+  ss_cold). The older benches' CPU times were not measured again; those above are the last
+  measured ones.
