@@ -88,7 +88,8 @@ headroom: $(PYTHON) rtl extract
 	signoff sim signoff/orit.toml headroom --corner ss_cold,ff_hot --samples 0 --out build/headroom
 	$(PYTHON) scripts/headroom_table.py build/headroom/spec/headroom doc/notes/channel-headroom.md
 
-pytest: $(PYTHON)
+# the stream-out test places the drawn channel
+pytest: $(PYTHON) build/gds/channel.gds
 	$(PYTHON) -m pytest -q
 
 # signoff splits its jobs evenly among the planted faults, which run after the rows, so the
