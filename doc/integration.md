@@ -152,7 +152,7 @@ level's router can judge the antenna of its own route to the pin.
 | code5 to code0 | 0.195 each | 0.608 each |
 | cmp | none | 2.28 |
 | iref | 36.0 | 0.34 |
-| inp, inn | 720 | 15.16, 15.57 |
+| inp, inn | 720 | 51.21, 51.62 |
 | outp, outn | 8.0 | 45.18 |
 
 ## Pins
